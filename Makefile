@@ -1,13 +1,16 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 LEAVES := mrc multiplier ota limiter vcshift bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := build/gds/mrc.gds build/gds/ota.gds build/gds/bpf.gds
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlist sim test unit signoff window injection supplytone clean
+.PHONY: all netlist layout layout-png sim test unit signoff window injection supplytone clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -16,6 +19,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# Magic runs in a folder of its own under build, where it leaves its files
+layout: $(LAYOUTS)
+
+build/gds/mrc.gds: layout/mrc.tcl
+build/gds/ota.gds: layout/ota.tcl
+build/gds/bpf.gds: layout/bpf.tcl layout/mrc.tcl layout/ota.tcl spice/bpf.spice
+
+build/gds/%.gds:
+	@mkdir -p build/magic/$* build/gds
+	@rm -f $@
+	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	@if grep -q 'Error' build/magic/$*/magic.log || ! test -s $@; then cat build/magic/$*/magic.log; rm -f $@; exit 1; fi
+
+layout-png: build/gds/bpf.gds
+	$(PYTHON_EXE) layout/picture.py build/gds/bpf.gds bpf doc/bpf_layout.png 1600
 
 sim: netlist
 	signoff sim signoff/timbel.toml lock --corner tt --at fref=5000 --samples 0 --out build/sim | tee build/sim.log

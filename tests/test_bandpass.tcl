@@ -1,40 +1,15 @@
-# Measurement of f0 and Q, on analytic sweeps written at run time
+# Measurement of f0 and Q, on analytic sweeps and on the broken inputs in tests/cases
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bandpass.tcl]
+source [file join $root tests cases make_cases.tcl]
 set lock_post [file join $root scripts lock_post.tcl]
+set bpf_post [file join $root scripts bpf_post.tcl]
+set cases [file join $root tests cases]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     bandpass-test-[pid]-[clock clicks]]
 file mkdir $scratch
-
-# Sum of bandpass biquads, each {f0 q gain}, at one frequency.
-# Each is gain (w0/Q) s / (s^2 + (w0/Q) s + w0^2) with s = j w.
-proc response {sections frequency} {
-    set real 0.0
-    set imag 0.0
-    foreach {f0 q gain} $sections {
-        set x [expr {$frequency / $f0}]
-        set a [expr {1.0 - $x * $x}]
-        set b [expr {$x / $q}]
-        set d [expr {$a * $a + $b * $b}]
-        set real [expr {$real + $gain * $b * $b / $d}]
-        set imag [expr {$imag + $gain * $a * $b / $d}]
-    }
-    list $real $imag
-}
-
-# Lines as ngspice's `wrdata` writes them after `ac dec`
-proc sweep_text {sections {start 100.0} {stop 1e5} {per_decade 100}} {
-    set count [expr {int(round($per_decade * log10($stop / $start)))}]
-    set text ""
-    for {set k 0} {$k <= $count} {incr k} {
-        set frequency [expr {$start * 10.0 ** (double($k) / $per_decade)}]
-        lassign [response $sections $frequency] real imag
-        append text [format "% .8e % .8e % .8e \n" $frequency $real $imag]
-    }
-    return $text
-}
 
 proc write_case {name text} {
     set path [file join $::scratch $name]
@@ -43,10 +18,6 @@ proc write_case {name text} {
     puts -nonewline $channel $text
     close $channel
     return $path
-}
-
-proc lines_of {text} {
-    split [string trimright $text "\n"] "\n"
 }
 
 proc read_text {path} {
@@ -73,10 +44,10 @@ proc check_biquad {f0 q gain} {
     expect_near gain [expr {10.0 ** ([dict get $result gain_db] / 20.0)}] $gain 0.001
 }
 
-# Runs the lock bench's post script as signoff does, and returns its exit
-# status, stdout and stderr.
-proc run_lock_post {run_folder fref} {
-    global env scratch root lock_post
+# Runs a bench's post script as signoff does, and returns its exit status,
+# stdout and stderr.
+proc run_post {script run_folder fref} {
+    global env scratch root
     set saved [array get env SIGNOFF_*]
     array unset env SIGNOFF_*
     set env(SIGNOFF_DIR) $run_folder
@@ -89,7 +60,7 @@ proc run_lock_post {run_folder fref} {
     cd $root
     try {
         set status [catch {
-            exec [info nameofexecutable] $lock_post >$stdout_path 2>$stderr_path
+            exec [info nameofexecutable] $script >$stdout_path 2>$stderr_path
         } message options]
     } finally {
         cd $here
@@ -99,7 +70,7 @@ proc run_lock_post {run_folder fref} {
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "lock_post.tcl did not run: $message"
+            error "[file tail $script] did not run: $message"
         }
         set status [lindex $code 2]
     }
@@ -136,52 +107,49 @@ test "larger peak second" {
     expect_near gain [expr {10.0 ** ([dict get $result gain_db] / 20.0)}] 2.0 0.01
 }
 
+test "case files are the generator's" {
+    foreach {name text} [broken_cases] {
+        expect_equal $name [read_text [file join $cases $name]] $text
+    }
+}
+
+test "reference case" {
+    set result [bandpass::measure_file [file join $cases reference.txt]]
+    expect_near f0 [dict get $result f0_hz] 4700.0 0.001
+    expect_near Q [dict get $result q] 5.0 0.01
+}
+
 test "file cut inside a line" {
-    set lines [lines_of $reference]
-    set text [join [lrange $lines 0 148] "\n"]\n[string range [lindex $lines 149] 0 30]
-    set path [write_case cut.txt $text]
-    expect_error "*cut.txt line 150:*truncated*" {bandpass::measure_file $path}
+    expect_error "*cut.txt line 150:*truncated*" {bandpass::measure_file [file join $cases cut.txt]}
 }
 
 test "too few points" {
-    set path [write_case short.txt [join [lrange [lines_of $reference] 0 9] "\n"]\n]
-    expect_error "*short.txt: 10 points, fewer than 20*" {bandpass::measure_file $path}
+    expect_error "*short.txt: 10 points, fewer than 20*" {bandpass::measure_file [file join $cases short.txt]}
 }
 
 test "garbled number" {
-    set lines [lines_of $reference]
-    lset lines 119 [string map {e- e-O} [lindex $lines 119]]
-    set path [write_case garbled.txt [join $lines "\n"]\n]
-    expect_error "*garbled.txt line 120:*not a number*" {bandpass::measure_file $path}
+    expect_error "*garbled.txt line 120:*not a number*" {bandpass::measure_file [file join $cases garbled.txt]}
 }
 
 test "wrong column count" {
-    set lines [lines_of $reference]
-    lset lines 79 [lrange [lindex $lines 79] 0 1]
-    set path [write_case two_columns.txt [join $lines "\n"]\n]
-    expect_error "*two_columns.txt line 80: expected three numbers*" {bandpass::measure_file $path}
-    set lines [lines_of $reference]
-    lset lines 89 "[lindex $lines 89] 1.00000000e+00"
-    set path [write_case four_columns.txt [join $lines "\n"]\n]
-    expect_error "*four_columns.txt line 90: expected three numbers*" {bandpass::measure_file $path}
+    expect_error "*two_columns.txt line 80: expected three numbers*" \
+        {bandpass::measure_file [file join $cases two_columns.txt]}
+    expect_error "*four_columns.txt line 90: expected three numbers*" \
+        {bandpass::measure_file [file join $cases four_columns.txt]}
 }
 
 test "frequency not rising" {
-    set lines [lines_of $reference]
-    set swapped [lreplace $lines 199 200 [lindex $lines 200] [lindex $lines 199]]
-    set path [write_case unordered.txt [join $swapped "\n"]\n]
-    expect_error "*unordered.txt line 201:*does not rise*" {bandpass::measure_file $path}
+    expect_error "*unordered.txt line 201:*does not rise*" \
+        {bandpass::measure_file [file join $cases unordered.txt]}
 }
 
 test "frequency not positive" {
-    set text " 0.00000000e+00  0.00000000e+00  0.00000000e+00 \n$reference"
-    set path [write_case zero_frequency.txt $text]
-    expect_error "*zero_frequency.txt line 1:*not positive*" {bandpass::measure_file $path}
+    expect_error "*zero_frequency.txt line 1:*not positive*" \
+        {bandpass::measure_file [file join $cases zero_frequency.txt]}
 }
 
 test "empty file" {
-    set path [write_case empty.txt ""]
-    expect_error "*empty.txt: empty*" {bandpass::measure_file $path}
+    expect_error "*empty.txt: empty*" {bandpass::measure_file [file join $cases empty.txt]}
 }
 
 test "missing file" {
@@ -212,7 +180,7 @@ test "no upper -3 dB point" {
 test "lock_post prints the four figures" {
     set run [file join $scratch run_good]
     write_case run_good/held_ac.txt $reference
-    lassign [run_lock_post $run 5000] status stdout stderr
+    lassign [run_post $lock_post $run 5000] status stdout stderr
     expect_equal "exit status" $status 0
     expect_equal stderr $stderr ""
     set figures {}
@@ -234,7 +202,7 @@ test "lock_post prints the four figures" {
 test "lock_post fails without SIGNOFF_FREF" {
     set run [file join $scratch run_good]
     write_case run_good/held_ac.txt $reference
-    lassign [run_lock_post $run ""] status stdout stderr
+    lassign [run_post $lock_post $run ""] status stdout stderr
     if {$status == 0} {
         error "exit status 0"
     }
@@ -245,12 +213,42 @@ test "lock_post fails without SIGNOFF_FREF" {
 test "lock_post fails on a broken file" {
     set run [file join $scratch run_broken]
     write_case run_broken/held_ac.txt [string range $reference 0 end-20]
-    lassign [run_lock_post $run 5000] status stdout stderr
+    lassign [run_post $lock_post $run 5000] status stdout stderr
     if {$status == 0} {
         error "exit status 0"
     }
     expect_equal stdout $stdout ""
     expect_error "*held_ac.txt line *truncated*" {error $stderr}
+}
+
+test "bpf_post prints f0, Q and gain" {
+    set run [file join $scratch run_bpf]
+    write_case run_bpf/bpf_ac.txt [sweep_text {7300.0 4.6 0.9}]
+    lassign [run_post $bpf_post $run ""] status stdout stderr
+    expect_equal "exit status" $status 0
+    expect_equal stderr $stderr ""
+    set figures {}
+    foreach line [lines_of $stdout] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![bandpass::is_number $value]} {
+            error "line \"$line\" is not a figure"
+        }
+        lappend figures $name $value
+    }
+    expect_equal "figure names" [dict keys $figures] {f0_hz q gain_db}
+    expect_near f0_hz [dict get $figures f0_hz] 7300.0 0.001
+    expect_near q [dict get $figures q] 4.6 0.01
+    expect_near gain [expr {10.0 ** ([dict get $figures gain_db] / 20.0)}] 0.9 0.001
+}
+
+test "bpf_post fails on a garbled file" {
+    set run [file join $scratch run_bpf_garbled]
+    write_case run_bpf_garbled/bpf_ac.txt [read_text [file join $cases garbled.txt]]
+    lassign [run_post $bpf_post $run ""] status stdout stderr
+    if {$status == 0} {
+        error "exit status 0"
+    }
+    expect_equal stdout $stdout ""
+    expect_error "*bpf_ac.txt line 120:*not a number*" {error $stderr}
 }
 
 file delete -force $scratch

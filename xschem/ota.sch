@@ -305,49 +305,6 @@ C {devices/lab_pin.sym} -940 70 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} -980 40 0 0 {name=l75 lab=ib}
 C {devices/lab_pin.sym} -940 40 0 1 {name=l76 lab=vss}
 T {4/8: 5 uA at 0.37 V overdrive} -1000 110 0 0 0.3 0.3 {}
-T {Wire loads} -1000 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -960 360 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -960 330 0 0 {name=l77 lab=midp}
-C {devices/lab_pin.sym} -960 390 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -820 360 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -820 330 0 0 {name=l79 lab=midn}
-C {devices/lab_pin.sym} -820 390 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -680 360 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -680 330 0 0 {name=l81 lab=millerp}
-C {devices/lab_pin.sym} -680 390 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -540 360 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -540 330 0 0 {name=l83 lab=millern}
-C {devices/lab_pin.sym} -540 390 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 360 0 0 {name=C9 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} -400 330 0 0 {name=l85 lab=outp}
-C {devices/lab_pin.sym} -400 390 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -260 360 0 0 {name=C10 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} -260 330 0 0 {name=l87 lab=outn}
-C {devices/lab_pin.sym} -260 390 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -120 360 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -120 330 0 0 {name=l89 lab=tail}
-C {devices/lab_pin.sym} -120 390 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 20 360 0 0 {name=C12 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l91 lab=pload}
-C {devices/lab_pin.sym} 20 390 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 360 0 0 {name=C13 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 160 330 0 0 {name=l93 lab=sense}
-C {devices/lab_pin.sym} 160 390 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 360 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l95 lab=cmtail}
-C {devices/lab_pin.sym} 300 390 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 360 0 0 {name=C15 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 440 330 0 0 {name=l97 lab=ib}
-C {devices/lab_pin.sym} 440 390 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 580 360 0 0 {name=C16 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 580 330 0 0 {name=l99 lab=inp}
-C {devices/lab_pin.sym} 580 390 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 360 0 0 {name=C17 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 720 330 0 0 {name=l101 lab=inn}
-C {devices/lab_pin.sym} 720 390 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 360 0 0 {name=C18 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 860 330 0 0 {name=l103 lab=vcm}
-C {devices/lab_pin.sym} 860 390 0 0 {name=l104 lab=vss}
 C {devices/ipin.sym} -1000 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -1000 -570 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -1000 -540 0 0 {name=p3 lab=outp}
