@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/mrc.gds build/gds/ota.gds build/gds/bpf.gds
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlist layout layout-png sim test unit signoff window injection supplytone clean
+.PHONY: all netlist layout layout-png sim test unit signoff window injection supplytone extracted clean
 
 all: netlist layout
 
@@ -43,7 +43,7 @@ sim: netlist
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
@@ -58,6 +58,10 @@ injection: netlist
 
 supplytone: netlist
 	signoff sim records/recorded.toml supplytone --corner tt --out build/records/supplytone
+
+# the lock bench on the drawn slave, 3, 5 and 10 kHz at every corner
+extracted: netlist layout
+	@for corner in $(CORNERS); do signoff sim records/extracted.toml lock --corner $$corner --at fref=3000,5000,10000 --samples 0 --out build/records/extracted-$$corner; done
 
 clean:
 	rm -rf build spec
