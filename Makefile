@@ -53,8 +53,10 @@ window: netlist
 	@for corner in $(CORNERS); do signoff sim records/recorded.toml vcshift --corner $$corner --out build/records/window-$$corner; done
 
 injection: netlist
-	signoff sim records/recorded.toml injection --corner tt --at rfeed=104000,520000,1040000 --out build/records/injection
-	signoff sim records/recorded.toml injection --corner tt --at rfeed=104000 --at cextra=200e-12,400e-12 --out build/records/injection-decoupled
+	signoff sim records/recorded.toml injection --corner tt --at fin=3000,5000,10000 --out build/records/injection-tt
+	signoff sim records/recorded.toml injection --corner ss_hot --at fpervolt=18210 --out build/records/injection-ss_hot
+	signoff sim records/recorded.toml injection --corner ss_cold --at fpervolt=27970 --out build/records/injection-ss_cold
+	signoff sim records/recorded.toml injection --corner ff_cold --at fpervolt=35240 --out build/records/injection-ff_cold
 
 supplytone: netlist
 	signoff sim records/recorded.toml supplytone --corner tt --out build/records/supplytone

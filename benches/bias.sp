@@ -9,7 +9,7 @@ xsource feed reference vdd vdd sg13_hv_pmos w=8u l=12u ng=1 m=1 as=2.72p ad=2.72
 vbias feed ibias 0
 cpad ibias 0 1p
 
-x1 ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm gf vddcell 0 bias
+x1 ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcm gf well vddcell 0 bias
 
 * users' input diodes, 0.8 to 1.3 V
 vload1 ib1 load1 0
@@ -29,18 +29,21 @@ xload6 load6 load6 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68
 xload7 load7 load7 0 0 sg13_hv_nmos w=1u l=3u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xload8 load8 load8 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* gates of about 200 MRC devices
+* gates of 100 MRC devices on gf, wells of 200
 cgates gf 0 100p
+cwells well 0 20p
 * CMFB gates and the port
 cports vcm 0 1p
 iprobe 0 vcm dc 0
+igfprobe 0 gf dc 0 ac 0
+iwellprobe 0 well dc 0 ac 0
 
 * MRC test device at gf, source at vcm, 10 mV across
 esource mrcsource 0 vcm 0 1
 edrain mrcdrain 0 vcm 0 1
 vdrop mrcdrain mrctest dc 0.01
 vstep mrcgate gf dc 0
-xtest mrctest mrcgate mrcsource vdd sg13_hv_pmos w=2u l=120u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtest mrctest mrcgate mrcsource well sg13_hv_pmos w=2u l=120u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 set num_threads=1
@@ -63,11 +66,16 @@ let ib_max_ua = vecmax(ib)*1e6
 echo "vcm_v = $&vcm_v"
 echo "vcm_ratio = $&vcm_ratio"
 echo "gf_v = $&gf_v"
+let well_v = v(well)
+let well_above_vcm_v = v(well) - v(vcm)
+echo "well_v = $&well_v"
+echo "well_above_vcm_v = $&well_above_vcm_v"
 echo "ib_min_ua = $&ib_min_ua"
 echo "ib_max_ua = $&ib_max_ua"
 echo "supply_ua = $&supply_ua"
 set vcm_final = "$&vcm_v"
 set gf_final = "$&gf_v"
+set well_final = "$&well_v"
 
 * test device overdrive, conductance over its gate slope
 dc vstep -0.01 0.01 0.01
@@ -85,8 +93,25 @@ ac dec 20 10 1meg
 let floor = vdb(vcm)[0] - 3
 meas ac vcm_pole_hz when vdb(vcm)=floor
 
+* output impedance of the gate and well drivers, its peak shows their phase margin
+alter vsupply ac = 0
+alter igfprobe ac = 1
+ac dec 20 100 10meg
+let zgf = mag(v(gf))
+meas ac gf_zout_6k_ohm find zgf at=6k
+meas ac gf_zout_20k_ohm find zgf at=20k
+let gf_zout_peak_ohm = vecmax(zgf)
+echo "gf_zout_peak_ohm = $&gf_zout_peak_ohm"
+alter igfprobe ac = 0
+alter iwellprobe ac = 1
+ac dec 20 100 10meg
+let zwell = mag(v(well))
+meas ac well_zout_20k_ohm find zwell at=20k
+let well_zout_peak_ohm = vecmax(zwell)
+echo "well_zout_peak_ohm = $&well_zout_peak_ohm"
+
 tran 0.5u 1.5m
-let late = (abs(v(vcm) - $vcm_final) gt 0.01) | (abs(v(gf) - $gf_final) gt 0.01)
+let late = (abs(v(vcm) - $vcm_final) gt 0.01) | (abs(v(gf) - $gf_final) gt 0.01) | (abs(v(well) - $well_final) gt 0.01)
 let settle_us = vecmax(time*late)*1e6
 echo "settle_us = $&settle_us"
 .endc

@@ -6,31 +6,45 @@ TIMBEL lock: the whole IP locks to the reference, then a held slave copy gives A
 
 .param fref=5000
 .param period={1/fref}
-.param tstop={fref < 4000 ? 20e-3 : 12e-3}
+.param tsettle=3m
+.param tstop={tsettle + 5m}
 .param ampl=0.15
+* held 1 powers the held copy alone, held 0 runs the IP with the copy off
+.param held=1
+* integrator differential outputs of the running IP at the start and of the held copy
+.param vstart=0 vheld=0
+* tones of the running IP
+.param drive={held > 0.5 ? 0 : ampl}
+* small-signal drive of the held copy, at its input or on its supply
+.param signal=1 ripple=0
 .csparam fref={fref}
 .csparam period={period}
 .csparam tstop={tstop}
 .csparam vddval={vdd}
+* Operating points here take source stepping at once, since gmin stepping fails
+* on the dead circuit and costs ten seconds a time. Each analysis of the held
+* copy follows a reset, because a second operating point from an old state
+* did not converge.
+.option gminsteps=0
 
-* supplies, the held copy stays off during the transient
-vdd vdd 0 {vdd}
-vhdd hvdd 0 dc 0 ac 0
-ibias vdd ibias 5u
+* supplies, each circuit is dead while the other runs
+vdd vdd 0 {held > 0.5 ? 0 : vdd}
+vhdd hvdd 0 dc {held > 0.5 ? vdd : 0} ac {ripple}
+ibias vdd ibias {held > 0.5 ? 0 : 5u}
 rbias vdd ibias 20meg
 cbias ibias 0 2p
-ihbias hvdd hibias 0
+ihbias hvdd hibias {held > 0.5 ? 5u : 0}
 rhbias hvdd hibias 20meg
 chbias hibias 0 2p
 
 * reference and signal, 300 mV peak differential through 10 kOhm, common mode at vcm
 ecm cm 0 vcm 0 1
-vrefp rp cm sin(0 {ampl} {fref})
-vrefn rn cm sin(0 {-ampl} {fref})
+vrefp rp cm sin(0 {drive} {fref})
+vrefn rn cm sin(0 {-drive} {fref})
 rrefp rp refp 10k
 rrefn rn refn 10k
-vsigp sp cm sin(0 {ampl} {fref} 0 0 30)
-vsign sn cm sin(0 {-ampl} {fref} 0 0 30)
+vsigp sp cm sin(0 {drive} {fref} 0 0 30)
+vsign sn cm sin(0 {-drive} {fref} 0 0 30)
 rsigp sp inp 10k
 rsign sn inn 10k
 
@@ -38,32 +52,100 @@ xip inp inn outp outn refp refn vcm ibias vdd 0 timbel
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-* integrator starts mid-window
-.ic v(xip.xpd.intp)={0.7212*vdd} v(xip.xpd.intn)={0.7212*vdd}
+* The summing nodes are set with the outputs so that the integrator starts in its linear range.
+.ic v(xip.xpd.intp)={0.7212*vdd + vstart/2} v(xip.xpd.intn)={0.7212*vdd - vstart/2}
++ v(xip.xpd.sump)={0.7212*vdd} v(xip.xpd.sumn)={0.7212*vdd}
 
 * held slave copy with its own bias, vcm, gf replica and control-voltage shifter
-xhbias hibias hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hvcm hgf hvdd 0 bias
-xhslave hinp hinn houtp houtn hgtune hgf hvcm hib1 hib2 hvdd 0 bpf
+xhbias hibias hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hvcm hgf hwell hvdd 0 bias
+xhslave hinp hinn houtp houtn hgtune hgf hvcm hwell hib1 hib2 hvdd 0 bpf
 xhshift hintp hintn hvcm hvcm hgtune hivc hgfbuf hgf hib3 hvdd 0 vcshift
 * the limiter's load on ivc, its two 104 kOhm at balance
 rhivc hgfbuf hivc 52k
 ehcm hcm 0 hvcm 0 1
-vhold hintp hintn 0
+vhold hintp hintn {vheld}
 ehintn hintn hcm hintp hcm -1
-vhinp hsp hcm dc 0 ac 0.5
-vhinn hsn hcm dc 0 ac -0.5
+vhinp hsp hcm dc 0 ac {signal/2}
+vhinn hsn hcm dc 0 ac {-signal/2}
 rhinp hsp hinp 10k
 rhinn hsn hinn 10k
 chloadp houtp 0 5p
 chloadn houtn 0 5p
 
+* Starting guesses for the held copy's bias levels, whose operating point
+* otherwise fell now and then to ngspice's pseudo-transient fallback and
+* stopped short of settling.
+.param hlevel={held > 0.5 ? vdd : 0}
+.nodeset v(hvcm)={13/18*hlevel} v(hwell)={14/18*hlevel} v(houtp)={13/18*hlevel} v(houtn)={13/18*hlevel}
+
 .control
 set num_threads=1
-save v(xip.gf) v(xip.gtune) v(outp) v(outn) i(vdd) v(hgf) v(hgtune) v(houtp) v(houtn) v(hintp) v(hintn)
 set freference = $&fref
-set supply = $&vddval
+
+* Start search on the held copy. Its phase at fref in the middle of the
+* window gives f0/fref for a bandpass of Q near 5, and f0 is close to
+* proportional to vc. A second phase reading at that guess corrects it by
+* the secant, so the transient starts near lock and needs only a few loop
+* time constants to settle.
+ac lin 1 $freference $freference
+let h = v(houtp) - v(houtn)
+let detune = (imag(h)/real(h))/5
+let ratio = (detune + sqrt(detune*detune + 4))/2
+set ratio0 = $&ratio
+reset
+dc vhold -1.5 1.5 0.01
+set curveplot = $curplot
+let hvc = v(hgf) - v(hgtune)
+let vc_bottom = vecmin(hvc)
+let vc_top = vecmax(hvc)
+set vcbottom = $&vc_bottom
+set vctop = $&vc_top
+let vc_middle = hvc[150]
+set vc0 = $&vc_middle
+let vc_guess = vc_middle/$ratio0
+if vc_guess < 1.001*vc_bottom
+  let vc_guess = 1.001*vc_bottom
+end
+if vc_guess > 0.999*vc_top
+  let vc_guess = 0.999*vc_top
+end
+set vc1 = $&vc_guess
+meas dc vd_guess when hvc=$vc1
+alterparam vheld = $&vd_guess
+reset
+ac lin 1 $freference $freference
+let h = v(houtp) - v(houtn)
+let detune = (imag(h)/real(h))/5
+let ratio = (detune + sqrt(detune*detune + 4))/2
+let vc_guess = $vc1
+if abs(ratio - $ratio0) > 1e-3
+  let vc_guess = $vc1 + (1 - ratio)*($vc1 - $vc0)/(ratio - $ratio0)
+end
+if vc_guess < 1.001*$vcbottom
+  let vc_guess = 1.001*$vcbottom
+end
+if vc_guess > 0.999*$vctop
+  let vc_guess = 0.999*$vctop
+end
+set vcstart = $&vc_guess
+echo "vc_start_v = $vcstart"
+setplot $curveplot
+meas dc vd_start when hvc=$vcstart
+alterparam vstart = $&vd_start
+alterparam vheld = 0
+alterparam held = 0
+reset
+destroy all
+
+* lock transient
+save v(xip.gf) v(xip.gtune) v(outp) v(outn) i(vdd)
 let tmax = period/100
 tran $&tmax $&tstop 0 $&tmax
+let tend = time[length(time) - 1]
+if tend < 0.999*tstop
+  echo "transient ended at $&tend s before its stop time"
+  quit 1
+end
 
 * control voltage averaged over each reference period
 let vcnode = v(xip.gf) - v(xip.gtune)
@@ -81,8 +163,9 @@ let vclock = vcavg[nper-1]
 let first = nper - floor(5m/period)
 let vcwindow = vcavg[first,nper-1]
 let vc_pp_pct = 100*(vecmax(vcwindow) - vecmin(vcwindow))/vclock
+let vc_start_err_pct = 100*(vcavg[0] - vclock)/vclock
 echo "vc_lock_v = $&vclock"
-set vctarget = $&vclock
+echo "vc_start_err_pct = $&vc_start_err_pct"
 echo "vc_pp_pct = $&vc_pp_pct"
 
 * running slave THD and supply power over the last period
@@ -102,37 +185,45 @@ let tp1 = tstop - 10*period
 meas tran isupply avg i(vdd) from=$&tp1 to=$&tstop
 let power_mw = -isupply*vddval*1e3
 echo "power_mw = $&power_mw"
+set vctarget = $&vclock
 
 * hold the copy at the locked control voltage
+alterparam held = 1
+reset
+destroy all
 save all
-alter vdd dc = 0
-alter @vrefp[sin] = [ 0 0 $freference ]
-alter @vrefn[sin] = [ 0 0 $freference ]
-alter @vsigp[sin] = [ 0 0 $freference ]
-alter @vsign[sin] = [ 0 0 $freference ]
-alter vhdd dc = $supply
-alter ihbias dc = 5u
 dc vhold -1.5 1.5 0.01
 let hvc = v(hgf) - v(hgtune)
-let hvd = v(hintp) - v(hintn)
-meas dc vdheld find hvd when hvc=$vctarget
-set vdtarget = $&vdheld
-alter vhold dc = $vdtarget
+meas dc vdheld when hvc=$vctarget
+alterparam vheld = $&vdheld
+reset
 op
 let vc_held_v = v(hgf) - v(hgtune)
+let vc_held_err_mv = 1e3*(vc_held_v - $vctarget)
 echo "vc_held_v = $&vc_held_v"
+echo "vc_held_err_mv = $&vc_held_err_mv"
+set heldgood = 0
+if abs(vc_held_err_mv) < 1
+  set heldgood = 1
+end
 
-* AC of the held slave, read by the post script
+* A held copy away from the running IP's control voltage would measure another
+* filter, so the AC data is written only when the two agree within 1 mV.
+reset
 let fstart = $freference/10
 let fstop = $freference*10
 ac dec 200 $&fstart $&fstop
 let h = v(houtp) - v(houtn)
-wrdata held_ac.txt h
+if $heldgood > 0
+  wrdata held_ac.txt h
+else
+  echo "held copy at another control voltage than the running IP"
+end
 
 * supply rejection, every supply path of the copy
-alter vhinp ac = 0
-alter vhinn ac = 0
-alter vhdd ac = 1
+alterparam signal = 0
+alterparam ripple = 1
+reset
 ac dec 50 100 100k
 let psr = db(v(houtp) - v(houtn))
 let psrr_db = -vecmax(psr)
@@ -142,14 +233,23 @@ let psrr10k_db = -psr10k
 echo "psrr10k_db = $&psrr10k_db"
 
 * output noise from f0/2 to 2 f0
-alter vhdd ac = 0
+alterparam signal = 1
+alterparam ripple = 0
+reset
 let flow = $freference/2
 let fhigh = $freference*2
 noise v(houtp,houtn) vhinp lin 400 $&flow $&fhigh
-* A NaN total prints no figure, so the row reads as not measured.
-if onoise_total > 0
-  let dr_db = 20*log10(0.212/onoise_total)
-  echo "dr_db = $&dr_db"
-end
+* ngspice's own onoise_total reads NaN here while every point of the spectrum
+* is finite, so the total is summed from the spectrum by the trapezoid rule.
+* The spectrum is the plot before the totals.
+setplot previous
+let density = onoise_spectrum*onoise_spectrum
+let points = length(density)
+let step = frequency[1] - frequency[0]
+let noise_power = step*(mean(density)*points - (density[0] + density[points-1])/2)
+let noise_uv = 1e6*sqrt(noise_power)
+echo "noise_uv = $&noise_uv"
+let dr_db = 20*log10(0.212/sqrt(noise_power))
+echo "dr_db = $&dr_db"
 .endc
 .end

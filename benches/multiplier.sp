@@ -1,15 +1,19 @@
 TIMBEL multiplier: output current against reference voltage and gate drive
-.param vcm={0.7212*vdd} ghigh={0.7212*vdd-1.45} vc=0.3
+.param vc=0.3
 .csparam vc={vc}
-vdd nw 0 {vdd}
-vap ap 0 {vcm}
-van an 0 {vcm}
-vcmref cmref 0 {vcm}
+
+* wells, vcm and the high gate level from the bias block, as in the IP
+vdd vdd 0 {vdd}
+ibias vdd ibias 5u
+xbias ibias i1 i2 i3 i4 i5 i6 i7 i8 vcm ghigh nw vdd 0 bias
+vap ap 0 {0.7212*vdd}
+van an 0 {0.7212*vdd}
+vcmref cmref 0 {0.7212*vdd}
 vdiff dp 0 0
 exp xp cmref dp 0 0.5
 exn xn cmref dp 0 -0.5
-vgp gp 0 {ghigh-vc}
-vgn gn 0 {ghigh}
+vgp gp ghigh {-vc}
+vgn gn ghigh 0
 x1 ap an xp xn gp gn nw multiplier
 
 .control

@@ -1,17 +1,17 @@
-TIMBEL pull-in: the reference first drives the integrator toward a clamp, then steps to fref
+TIMBEL pull-in: the integrator starts at one of its rails and the loop pulls in to fref
 .include spice/bpf.spice
 .include spice/allpass.spice
 .include spice/pd.spice
 .include spice/timbel.spice
 
-* rail 0 drives the loop down toward its low clamp with a 1.2 kHz reference, rail 1 up to its high clamp with 20 kHz
+* rail 0 starts the integrator at the low end of the vc window, rail 1 at the top
 .param fref=8000 rail=0
-.param fpark={rail > 0.5 ? 20000 : 1200}
-.param tpark=8m
-.param tstop={tpark + 20m}
+* The vcshift bench puts vc on its clamps beyond 1.5 V of integrator differential output.
+.param vrail=1.5
+.param vstart={(2*rail - 1)*vrail}
+.param tstop=15m
 .param ampl=0.15
 .csparam fref={fref}
-.csparam tpark={tpark}
 .csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
@@ -19,10 +19,10 @@ ibias vdd ibias 5u
 rbias vdd ibias 20meg
 cbias ibias 0 2p
 
-* reference with continuous phase across the step, 300 mV peak differential through 10 kOhm
+* reference, 300 mV peak differential through 10 kOhm
 ecm cm 0 vcm 0 1
-brefp rp cm v = '{ampl}*sin(6.283185307*(time < {tpark} ? {fpark}*time : {fpark*tpark} + {fref}*(time - {tpark})))'
-brefn rn cm v = '-{ampl}*sin(6.283185307*(time < {tpark} ? {fpark}*time : {fpark*tpark} + {fref}*(time - {tpark})))'
+vrefp rp cm sin(0 {ampl} {fref})
+vrefn rn cm sin(0 {-ampl} {fref})
 rrefp rp refp 10k
 rrefn rn refn 10k
 
@@ -33,34 +33,39 @@ rsign cm inn 10k
 xip inp inn outp outn refp refn vcm ibias vdd 0 timbel
 cloadp outp 0 5p
 cloadn outn 0 5p
-.ic v(xip.xpd.intp)={0.7212*vdd} v(xip.xpd.intn)={0.7212*vdd}
+
+* integrator at the rail, summing nodes at vcm so that the op-amp starts in its linear range
+.ic v(xip.xpd.intp)={0.7212*vdd + vstart/2} v(xip.xpd.intn)={0.7212*vdd - vstart/2}
++ v(xip.xpd.sump)={0.7212*vdd} v(xip.xpd.sumn)={0.7212*vdd}
 
 .control
 set num_threads=1
 save v(xip.gf) v(xip.gtune)
 let period = 1/fref
 let tmax = period/100
-let tmax0 = 1/(100*20000)
-tran $&tmax0 $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax
+let tend = time[length(time) - 1]
+if tend < 0.999*tstop
+  echo "transient ended at $&tend s before its stop time"
+  quit 1
+end
 
-* control voltage averaged over each reference period after the step
+* control voltage averaged over each reference period
 let vcnode = v(xip.gf) - v(xip.gtune)
-let nper = floor((tstop - tpark)/period)
+let nper = floor(tstop/period)
 let vcavg = vector(nper)
 let k = 0
 while k < nper
-  let t1 = tpark + k*period
+  let t1 = k*period
   let t2 = t1 + period
   meas tran vcp avg vcnode from=$&t1 to=$&t2
   let vcavg[k] = vcp
   let k = k + 1
 end
 let vcfinal = vcavg[nper-1]
-let tp1 = tpark - 1m
-meas tran vcpark avg vcnode from=$&tp1 to=$&tpark
-echo "vc_park_v = $&vcpark"
+let vcfirst = vcavg[0]
+echo "vc_first_v = $&vcfirst"
 echo "vc_final_v = $&vcfinal"
-
 
 * lock time, the end of the last period outside 1 %
 let last = 0
@@ -72,11 +77,18 @@ while k < nper
   end
   let k = k + 1
 end
-let lock_ms = 1e3*last*period
-echo "lock_ms = $&lock_ms"
 let first = nper - floor(5m/period)
 let vcwindow = vcavg[first,nper-1]
 let vc_pp_pct = 100*(vecmax(vcwindow) - vecmin(vcwindow))/vcfinal
 echo "vc_pp_pct = $&vc_pp_pct"
+
+* A lock inside the last 5 ms has no settled window behind it to show that
+* the final value is final, so no lock time is printed and the row fails.
+if last < first
+  let lock_ms = 1e3*last*period
+  echo "lock_ms = $&lock_ms"
+else
+  echo "no settled window after the last period outside 1 %"
+end
 .endc
 .end

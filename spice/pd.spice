@@ -1,16 +1,16 @@
 * Phase detector, integrator and control-voltage shifter of the tuning loop
-.subckt pd refp refn inp inn gtune gf vcm ib1 ib2 ib3 vdd vss
+.subckt pd refp refn inp inn gtune gf vcm well ib1 ib2 ib3 vdd vss
 
 * limiter, its outputs swing from gfbuf down by vc
 xl inp inn gatep gaten gfbuf ivc ib1 vdd vss limiter
 
 * multiplier
-xm sumn sump refp refn gatep gaten vdd multiplier
+xm sumn sump refp refn gatep gaten well multiplier
 
-* integrator, 40 pF for a loop constant near 1600 /s
+* integrator, 53 pF: with vcshift's 0.30 V/V slope the loop constant stays that of 40 pF and 0.23 V/V
 xi sump sumn intp intn vcm ib2 vdd vss ota
-xcp intp sumn cap_cmim w=163.3u l=163.3u
-xcn intn sump cap_cmim w=163.3u l=163.3u
+xcp intp sumn cap_cmim w=187.6u l=187.6u
+xcn intn sump cap_cmim w=187.6u l=187.6u
 
 * control voltage, clamps across the integrator capacitors
 xv intp intn sump sumn gtune ivc gfbuf gf ib3 vdd vss vcshift

@@ -31,19 +31,6 @@ C {devices/lab_pin.sym} -680 270 0 0 {name=l5 lab=pgate}
 C {devices/lab_pin.sym} -680 330 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -720 300 0 0 {name=l7 lab=ibias}
 C {devices/lab_pin.sym} -680 300 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -540 300 0 0 {name=M3
-l=12u
-w=12u
-ng=24
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.08p ad=4.08p ps=24.68u pd=24.68u"
-}
-C {devices/lab_pin.sym} -520 270 0 0 {name=l9 lab=gf}
-C {devices/lab_pin.sym} -520 330 0 0 {name=l10 lab=vss}
-C {devices/lab_pin.sym} -560 300 0 0 {name=l11 lab=ibias}
-C {devices/lab_pin.sym} -520 300 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -380 300 0 0 {name=M4
 l=230u
 w=0.5u
@@ -58,9 +45,8 @@ C {devices/lab_pin.sym} -360 330 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} -400 300 0 0 {name=l15 lab=ibias}
 C {devices/lab_pin.sym} -360 300 0 1 {name=l16 lab=vss}
 T {M1, M2 12 fingers of 0.5/12, as M4} -900 380 0 0 0.3 0.3 {}
-T {M3 twice M1: 10 uA follower sink, so gf holds against the MRC gates} -900 410 0 0 0.3 0.3 {}
 T {M4 one 0.5 um finger, L 230 um: 20 nA} -900 440 0 0 0.3 0.3 {}
-T {pMOS mirror, eight outputs and the follower feed} -900 -460 0 0 0.3 0.3 {}
+T {pMOS mirror, eight outputs and the buffer currents} -900 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -860 -300 0 0 {name=M5
 l=12u
 w=8u
@@ -178,19 +164,6 @@ C {devices/lab_pin.sym} 360 -270 0 0 {name=l49 lab=ib8}
 C {devices/lab_pin.sym} 360 -330 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l51 lab=pgate}
 C {devices/lab_pin.sym} 360 -300 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 490 -300 0 0 {name=M14
-l=12u
-w=32u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=10.88p ad=10.88p ps=64.68u pd=64.68u"
-}
-C {devices/lab_pin.sym} 510 -270 0 0 {name=l53 lab=follower}
-C {devices/lab_pin.sym} 510 -330 0 0 {name=l54 lab=vdd}
-C {devices/lab_pin.sym} 470 -300 0 0 {name=l55 lab=pgate}
-C {devices/lab_pin.sym} 510 -300 0 1 {name=l56 lab=vdd}
 T {W/L 8/12: 0.14% sigma between outputs} -900 -110 0 0 0.3 0.3 {}
 T {L 12 um: 0.05% over 0.8 to 1.3 V loads} -900 -80 0 0 0.3 0.3 {}
 T {vcm divider, 18 units of 46.4 kOhm} 700 -560 0 0 0.3 0.3 {}
@@ -456,38 +429,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.8p ad=6.8p 
 C {devices/lab_pin.sym} 20 -10 0 0 {name=l101 lab=replica}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l102 lab=halfway}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l103 lab=replica}
-C {devices/lab_pin.sym} 20 -40 0 1 {name=l104 lab=vdd}
-T {MRC device: L 120 um, 2 um fingers} -100 40 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l104 lab=well}
+T {MRC device: L 120 um, 2 um fingers, body on well as in the MRC units} -100 40 0 0 0.3 0.3 {}
 T {20 nA: about 0.06 V above Vt (measured at L 150 um)} -100 70 0 0 0.3 0.3 {}
-T {source 1.5 units below vcm: 0.38 to 0.44 V of overdrive at gf over the corners (bias bench), for linearity} -100 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -40 0 0 {name=M15
-l=5u
-w=20u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.8p ad=6.8p ps=40.68u pd=40.68u"
-}
-C {devices/lab_pin.sym} 320 -10 0 0 {name=l105 lab=vss}
-C {devices/lab_pin.sym} 320 -70 0 0 {name=l106 lab=follower}
-C {devices/lab_pin.sym} 280 -40 0 0 {name=l107 lab=replica}
-C {devices/lab_pin.sym} 320 -40 0 1 {name=l108 lab=follower}
-C {sg13g2_pr/sg13_hv_pmos.sym} 450 -40 0 0 {name=M16
-l=5u
-w=20u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.8p ad=6.8p ps=40.68u pd=40.68u"
-}
-C {devices/lab_pin.sym} 470 -10 0 0 {name=l109 lab=gf}
-C {devices/lab_pin.sym} 470 -70 0 0 {name=l110 lab=follower}
-C {devices/lab_pin.sym} 430 -40 0 0 {name=l111 lab=gf}
-C {devices/lab_pin.sym} 470 -40 0 1 {name=l112 lab=follower}
-T {matched pair in one well: gf = replica} 250 40 0 0 0.3 0.3 {}
-T {W/L 20/5: 1.2 mV offset sigma} 250 70 0 0 0.3 0.3 {}
+T {source 1.5 units below vcm: 0.40 to 0.46 V of overdrive at gf over the corners (bias bench), for linearity} -100 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=C5
 model=cap_cmim
 w=75e-6
@@ -555,13 +500,10 @@ C {devices/lab_pin.sym} 1030 90 0 0 {name=l142 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 160 0 0 {name=C20 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l143 lab=replica}
 C {devices/lab_pin.sym} 200 190 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 160 0 0 {name=C21 model=cparasitic C=100f spiceprefix=X}
-C {devices/lab_pin.sym} 300 130 0 0 {name=l145 lab=follower}
-C {devices/lab_pin.sym} 300 190 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 550 160 0 0 {name=C22 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 550 130 0 0 {name=l147 lab=gf}
 C {devices/lab_pin.sym} 550 190 0 0 {name=l148 lab=vss}
-T {estimated wire loads to vss, C21 with its well} -760 -130 0 0 0.2 0.2 {}
+T {estimated wire loads to vss} -760 -130 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1200 -200 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -1200 -170 0 0 {name=p2 lab=ib1}
 C {devices/opin.sym} -1200 -140 0 0 {name=p3 lab=ib2}
@@ -575,3 +517,246 @@ C {devices/opin.sym} -1200 70 0 0 {name=p10 lab=vcm}
 C {devices/opin.sym} -1200 100 0 0 {name=p11 lab=gf}
 C {devices/iopin.sym} -1200 130 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -1200 160 0 0 {name=p13 lab=vss}
+T {gf buffer: two stages, class A, low impedance at twice the signal frequency} 250 370 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=MF1
+l=12u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l_MF1_d1 lab=gftail}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l_MF1_g2 lab=pgate}
+C {devices/lab_pin.sym} 320 470 0 1 {name=l_MF1_s3 lab=vdd}
+C {devices/lab_pin.sym} 320 500 0 1 {name=l_MF1_b4 lab=vdd}
+T {tail 1.25 uA} 260 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 620 0 0 {name=MF2
+l=5u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.02p ad=1.02p ps=6.68u pd=6.68u"
+}
+C {devices/lab_pin.sym} 470 650 0 1 {name=l_MF2_d5 lab=gffirst}
+C {devices/lab_pin.sym} 430 620 0 0 {name=l_MF2_g6 lab=replica}
+C {devices/lab_pin.sym} 470 590 0 1 {name=l_MF2_s7 lab=gftail}
+C {devices/lab_pin.sym} 470 620 0 1 {name=l_MF2_b8 lab=gftail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 620 0 0 {name=MF3
+l=5u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.02p ad=1.02p ps=6.68u pd=6.68u"
+}
+C {devices/lab_pin.sym} 620 650 0 1 {name=l_MF3_d9 lab=gfmirror}
+C {devices/lab_pin.sym} 580 620 0 0 {name=l_MF3_g10 lab=gf}
+C {devices/lab_pin.sym} 620 590 0 1 {name=l_MF3_s11 lab=gftail}
+C {devices/lab_pin.sym} 620 620 0 1 {name=l_MF3_b12 lab=gftail}
+T {pair W/L 3/5: gm near 4 uS for a 5 pF Miller cap} 410 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 760 0 0 {name=MF4
+l=20u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+}
+C {devices/lab_pin.sym} 620 730 0 1 {name=l_MF4_d13 lab=gfmirror}
+C {devices/lab_pin.sym} 580 760 0 0 {name=l_MF4_g14 lab=gfmirror}
+C {devices/lab_pin.sym} 620 790 0 1 {name=l_MF4_s15 lab=vss}
+C {devices/lab_pin.sym} 620 760 0 1 {name=l_MF4_b16 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 760 0 0 {name=MF5
+l=20u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+}
+C {devices/lab_pin.sym} 470 730 0 1 {name=l_MF5_d17 lab=gffirst}
+C {devices/lab_pin.sym} 430 760 0 0 {name=l_MF5_g18 lab=gfmirror}
+C {devices/lab_pin.sym} 470 790 0 1 {name=l_MF5_s19 lab=vss}
+C {devices/lab_pin.sym} 470 760 0 1 {name=l_MF5_b20 lab=vss}
+T {mirror W/L 2/20: low gm, little offset} 410 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 760 0 0 {name=MF6
+l=2u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=13.6p ad=13.6p ps=80.68u pd=80.68u"
+}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l_MF6_d21 lab=gf}
+C {devices/lab_pin.sym} 780 760 0 0 {name=l_MF6_g22 lab=gffirst}
+C {devices/lab_pin.sym} 820 790 0 1 {name=l_MF6_s23 lab=vss}
+C {devices/lab_pin.sym} 820 760 0 1 {name=l_MF6_b24 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 620 0 0 {name=MF7
+l=12u
+w=32u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=10.88p ad=10.88p ps=64.68u pd=64.68u"
+}
+C {devices/lab_pin.sym} 820 650 0 1 {name=l_MF7_d25 lab=gf}
+C {devices/lab_pin.sym} 780 620 0 0 {name=l_MF7_g26 lab=pgate}
+C {devices/lab_pin.sym} 820 590 0 1 {name=l_MF7_s27 lab=vdd}
+C {devices/lab_pin.sym} 820 620 0 1 {name=l_MF7_b28 lab=vdd}
+T {output 20 uA, W/L 40/2: its gm keeps the pole of 100 pF of MRC gates above the crossover} 760 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 950 690 0 0 {name=CF
+model=cap_cmim
+w=57.7e-6
+l=57.7e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 950 660 0 0 {name=l_CF_p29 lab=gf}
+C {devices/lab_pin.sym} 950 720 0 0 {name=l_CF_m30 lab=gffirst}
+T {5 pF Miller: 0.13 to 0.30 kOhm at 6 kHz, 4.4 to 5.5 kOhm at the peak (bias bench)} 920 735 0 0 0.2 0.2 {}
+T {well buffer: wells one divider unit above vcm, 0.17 V above the MRC sources at 3.0 V} 1150 370 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 760 0 0 {name=MW1
+l=12u
+w=1.5u
+ng=3
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.51p ps=3.68u pd=3.68u"
+}
+C {devices/lab_pin.sym} 1220 730 0 1 {name=l_MW1_d31 lab=welltail}
+C {devices/lab_pin.sym} 1180 760 0 0 {name=l_MW1_g32 lab=ibias}
+C {devices/lab_pin.sym} 1220 790 0 1 {name=l_MW1_s33 lab=vss}
+C {devices/lab_pin.sym} 1220 760 0 1 {name=l_MW1_b34 lab=vss}
+T {tail 1.25 uA} 1160 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 620 0 0 {name=MW2
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+}
+C {devices/lab_pin.sym} 1370 590 0 1 {name=l_MW2_d35 lab=wellfirst}
+C {devices/lab_pin.sym} 1330 620 0 0 {name=l_MW2_g36 lab=top4}
+C {devices/lab_pin.sym} 1370 650 0 1 {name=l_MW2_s37 lab=welltail}
+C {devices/lab_pin.sym} 1370 620 0 1 {name=l_MW2_b38 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 620 0 0 {name=MW3
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+}
+C {devices/lab_pin.sym} 1520 590 0 1 {name=l_MW3_d39 lab=wellmirror}
+C {devices/lab_pin.sym} 1480 620 0 0 {name=l_MW3_g40 lab=well}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l_MW3_s41 lab=welltail}
+C {devices/lab_pin.sym} 1520 620 0 1 {name=l_MW3_b42 lab=vss}
+T {pair W/L 1/8} 1310 665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MW4
+l=20u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+}
+C {devices/lab_pin.sym} 1520 530 0 1 {name=l_MW4_d43 lab=wellmirror}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l_MW4_g44 lab=wellmirror}
+C {devices/lab_pin.sym} 1520 470 0 1 {name=l_MW4_s45 lab=vdd}
+C {devices/lab_pin.sym} 1520 500 0 1 {name=l_MW4_b46 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 500 0 0 {name=MW5
+l=20u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+}
+C {devices/lab_pin.sym} 1370 530 0 1 {name=l_MW5_d47 lab=wellfirst}
+C {devices/lab_pin.sym} 1330 500 0 0 {name=l_MW5_g48 lab=wellmirror}
+C {devices/lab_pin.sym} 1370 470 0 1 {name=l_MW5_s49 lab=vdd}
+C {devices/lab_pin.sym} 1370 500 0 1 {name=l_MW5_b50 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 500 0 0 {name=MW6
+l=2u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=6.8p ad=6.8p ps=40.68u pd=40.68u"
+}
+C {devices/lab_pin.sym} 1720 530 0 1 {name=l_MW6_d51 lab=well}
+C {devices/lab_pin.sym} 1680 500 0 0 {name=l_MW6_g52 lab=wellfirst}
+C {devices/lab_pin.sym} 1720 470 0 1 {name=l_MW6_s53 lab=vdd}
+C {devices/lab_pin.sym} 1720 500 0 1 {name=l_MW6_b54 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 760 0 0 {name=MW7
+l=12u
+w=12u
+ng=24
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.08p ad=4.08p ps=24.68u pd=24.68u"
+}
+C {devices/lab_pin.sym} 1720 730 0 1 {name=l_MW7_d55 lab=well}
+C {devices/lab_pin.sym} 1680 760 0 0 {name=l_MW7_g56 lab=ibias}
+C {devices/lab_pin.sym} 1720 790 0 1 {name=l_MW7_s57 lab=vss}
+C {devices/lab_pin.sym} 1720 760 0 1 {name=l_MW7_b58 lab=vss}
+T {output 10 uA, class A: the wells draw only junction leakage} 1660 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1850 560 0 0 {name=CW
+model=cap_cmim
+w=81.6e-6
+l=81.6e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1850 530 0 0 {name=l_CW_p59 lab=well}
+C {devices/lab_pin.sym} 1850 590 0 0 {name=l_CW_m60 lab=wellfirst}
+T {10 pF Miller: 3.5 to 7.3 kOhm at 20 kHz (bias bench)} 1820 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 560 0 0 {name=CWD
+model=cap_cmim
+w=57.7e-6
+l=57.7e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2000 530 0 0 {name=l_CWD_p61 lab=well}
+C {devices/lab_pin.sym} 2000 590 0 0 {name=l_CWD_m62 lab=vss}
+T {5 pF takes the charge that the channels couple into the wells} 1970 635 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -400 900 0 0 {name=C23 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} -400 870 0 0 {name=l_C23_p63 lab=gftail}
+C {devices/lab_pin.sym} -400 930 0 0 {name=l_C23_m64 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -300 900 0 0 {name=C24 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} -300 870 0 0 {name=l_C24_p65 lab=gffirst}
+C {devices/lab_pin.sym} -300 930 0 0 {name=l_C24_m66 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -200 900 0 0 {name=C25 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} -200 870 0 0 {name=l_C25_p67 lab=gfmirror}
+C {devices/lab_pin.sym} -200 930 0 0 {name=l_C25_m68 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 900 0 0 {name=C26 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} -100 870 0 0 {name=l_C26_p69 lab=welltail}
+C {devices/lab_pin.sym} -100 930 0 0 {name=l_C26_m70 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C27 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l_C27_p71 lab=wellfirst}
+C {devices/lab_pin.sym} 0 930 0 0 {name=l_C27_m72 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=C28 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 100 870 0 0 {name=l_C28_p73 lab=wellmirror}
+C {devices/lab_pin.sym} 100 930 0 0 {name=l_C28_m74 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=C29 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 200 870 0 0 {name=l_C29_p75 lab=well}
+C {devices/lab_pin.sym} 200 930 0 0 {name=l_C29_m76 lab=vss}
+C {devices/opin.sym} -1200 115 0 0 {name=p14 lab=well}

@@ -44,6 +44,9 @@ T {vcm} 75 74 0 1 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=gf dir=out}
 L 7 80 100 100 100 {}
 T {gf} 75 94 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=well dir=out}
+L 7 80 120 100 120 {}
+T {well} 75 114 0 1 0.2 0.2 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vdd dir=inout}
 L 7 -100 -40 -80 -40 {}
 T {vdd} -75 -46 0 0 0.2 0.2 {}
