@@ -277,3 +277,30 @@ C {devices/iopin.sym} -300 -550 0 0 {name=p_ivc lab=ivc}
 C {devices/iopin.sym} -300 -520 0 0 {name=p_ib lab=ib}
 C {devices/iopin.sym} -300 -490 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -300 -460 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -750 0 0 {name=MK3
+l=12u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"
+}
+C {devices/lab_pin.sym} 1520 -780 0 1 {name=l_MK3_d1 lab=d3}
+C {devices/lab_pin.sym} 1480 -750 0 0 {name=l_MK3_g2 lab=ib}
+C {devices/lab_pin.sym} 1520 -720 0 1 {name=l_MK3_s3 lab=vss}
+C {devices/lab_pin.sym} 1520 -750 0 1 {name=l_MK3_b4 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -750 0 0 {name=MK4
+l=12u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"
+}
+C {devices/lab_pin.sym} 1720 -780 0 1 {name=l_MK4_d5 lab=d4}
+C {devices/lab_pin.sym} 1680 -750 0 0 {name=l_MK4_g6 lab=ib}
+C {devices/lab_pin.sym} 1720 -720 0 1 {name=l_MK4_s7 lab=vss}
+C {devices/lab_pin.sym} 1720 -750 0 1 {name=l_MK4_b8 lab=vss}
+T {bleeds of about 0.2 uA keep each mirror chain on when the output pair steers fully, so none cuts off at -40 C} 1440 -700 0 0 0.2 0.2 {}
