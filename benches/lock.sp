@@ -21,11 +21,8 @@ TIMBEL lock: the whole IP locks to the reference, then a held slave copy gives A
 .csparam period={period}
 .csparam tstop={tstop}
 .csparam vddval={vdd}
-* Operating points here take source stepping at once, since gmin stepping fails
-* on the dead circuit and costs ten seconds a time. Each analysis of the held
-* copy follows a reset, because a second operating point from an old state
-* did not converge.
-.option gminsteps=0
+* Each analysis of the held copy follows a reset, because a second operating
+* point from an old state did not converge.
 
 * supplies, each circuit is dead while the other runs
 vdd vdd 0 {held > 0.5 ? 0 : vdd}

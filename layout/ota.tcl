@@ -7,6 +7,7 @@ namespace eval ota {
     variable pins [dict create]
     variable devices [dict create]
     variable serial 0
+    variable axis 0
 
     # Stubs, track heights and track spans of the routing channels
     variable stubs {}
@@ -150,14 +151,15 @@ proc ota::route {} {
 }
 
 # One row of single-finger devices whose guard rings overlap.  Each unit is
-# {name gate drain source}.  Left of the row's centre the drain takes the
-# left strip and right of it the right strip, so the halves mirror each other.
+# {name gate drain source}.  West of the cell's axis the drain takes the left
+# strip and east of it the right strip, so the halves mirror each other.
 # A terminal on the ring's own net is tied to the ring on metal1.
 #
 # With the gate contact on one side only, the generator puts the ring too near
 # the channel for the thick-oxide implant rules (pSD.i1, pSD.j1), so we set
 # the ring's distance ourselves.
 proc ota::row {kind width length centre bottom flip ring below above units} {
+    variable axis
     set cell [ota::device $kind w $width l $length nf 1 guard 1 topc 1 botc 0 \
                   set_y_to_guard 1.0 doports 0]
     set pitch [expr {$length + 1.4}]
@@ -179,7 +181,7 @@ proc ota::row {kind width length centre bottom flip ring below above units} {
         lassign $unit name gate drain source
         set x [expr {$first + $index * $pitch}]
         ota::place $cell $name $x $y [expr {$flip ? "v" : ""}]
-        if {$x < $centre} {
+        if {$x < $axis} {
             set strips [list [expr {$x - $strip}] $drain [expr {$x + $strip}] $source]
         } else {
             set strips [list [expr {$x - $strip}] $source [expr {$x + $strip}] $drain]
@@ -222,22 +224,39 @@ proc ota::resistor {name width length count x y} {
                 [expr {$last + $width / 2.0 + 0.56}] [expr {$y + $ring}]]
 }
 
-# Segments in series by metal1 at alternate ends, from the first bottom head
-# to the last; the count must be even.
-proc ota::chain {heads bottom top width} {
+# Straight rppd segments stacked in one guard ring and turned to lie along
+# x.  Returns the rows' y, the west and east heads' x, and the ring's box.
+proc ota::strip {name width length count x bottom} {
+    set cell [ota::device rppd w $width l $length nx $count guard 1 bar 0 doports 0]
+    set pitch [expr {$width + 0.48}]
+    set half [expr {($count - 1) * $pitch / 2.0 + $width / 2.0 + 0.56}]
+    set y [expr {$bottom + $half}]
+    ota::place $cell $name $x $y 90
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rows [expr {$y + ($i - ($count - 1) / 2.0) * $pitch}]
+    }
+    set head [expr {$length / 2.0 + 0.24}]
+    set ring [expr {$length / 2.0 + 0.99}]
+    return [list $rows [expr {$x - $head}] [expr {$x + $head}] \
+                [expr {$x - $ring}] $bottom [expr {$x + $ring}] [expr {$y + $half}]]
+}
+
+# Segments of a strip in series by metal1 at alternate ends, west end first
+proc ota::series {rows west east width} {
     set half [expr {$width / 2.0 - 0.02}]
 
     # The generator's metal2 on a narrow head is under the minimum area (M2.d)
-    foreach x $heads {
-        foreach y [list $bottom $top] {
-            ota::rect metal2 [expr {$x - 0.18}] [expr {$y - 0.215}] [expr {$x + 0.18}] [expr {$y + 0.215}]
+    foreach y $rows {
+        foreach x [list $west $east] {
+            ota::rect metal2 [expr {$x - 0.215}] [expr {$y - 0.18}] [expr {$x + 0.215}] [expr {$y + 0.18}]
         }
     }
 
-    for {set i 0} {$i < [llength $heads] - 1} {incr i} {
-        set y [expr {$i % 2 == 0 ? $top : $bottom}]
-        ota::rect metal1 [expr {[lindex $heads $i] - $half}] [expr {$y - 0.145}] \
-            [expr {[lindex $heads [expr {$i + 1}]] + $half}] [expr {$y + 0.145}]
+    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+        set x [expr {$i % 2 == 0 ? $west : $east}]
+        ota::rect metal1 [expr {$x - 0.145}] [expr {[lindex $rows $i] - $half}] \
+            [expr {$x + 0.145}] [expr {[lindex $rows [expr {$i + 1}]] + $half}]
     }
 }
 
@@ -272,6 +291,7 @@ proc ota::draw {} {
     variable strap
     variable margin
     variable track_pitch
+    variable axis
     set pins [dict create]
     set stubs {}
     set spans [dict create]
@@ -281,76 +301,79 @@ proc ota::draw {} {
     cellname create ota
     load ota
 
-    # Transistor rows from vss upwards, each with a channel below it.  The
-    # centre line leaves 7 um west of the widest row for the pin tracks.
-    set centre 92.0
-    set top [ota::channel floor [expr {$strap + $margin}] {outp outn tail cmtail ib midp midn sense}]
+    # R3 and R4 are one strip of 24 segments of 324.17 um across the whole
+    # cell, 3.89 mm each.  R3 runs from outp (bottom row) to the sense tap
+    # between rows 11 and 12, and R4 on from there to outn (top row), with
+    # every terminal at the east end.
+    set segment 324.17
+    set width [expr {$segment + 6.0}]
+    lassign [ota::strip divider 0.5 $segment 24 [expr {$width / 2.0}] [expr {$strap + $margin}]] \
+        rows west east strip_left strip_bottom strip_right strip_top
+    ota::series $rows $west $east 0.5
+    foreach {row net offset} {0 outp 1.4 11 sense 0.7 23 outn 0} {
+        set y [lindex $rows $row]
+        set x [expr {$east + $offset}]
+        ota::rect metal2 [expr {$east - 0.215}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        ota::stub floor $net $x $y
+    }
+
+    # Transistors west of the passives, in two levels above the floor channel.
+    # Each level has a centre stack of rows on the axis and a group on either
+    # side, p side west and n side east.
+    set axis 52.0
+    set top [ota::channel floor [expr {$strip_top + $margin}] {outp outn tail cmtail ib midp midn sense}]
     set floor [expr {$top + $margin}]
-    set bias [ota::row sg13_hv_nmos 4 8 $centre $floor 0 vss floor bias_gates {
-        {D vss vss vss} {M7 ib outp vss} {M8 ib outn vss} {M8 ib outn vss} {M7 ib outp vss}
-        {M7 ib outp vss} {M8 ib outn vss} {M9 ib tail vss} {M0 ib ib vss}
-        {M10 ib cmtail vss} {M9 ib tail vss} {M8 ib outn vss} {M7 ib outp vss}
-        {M7 ib outp vss} {M8 ib outn vss} {M8 ib outn vss} {M7 ib outp vss} {D vss vss vss}}]
+    set bias [ota::row sg13_hv_nmos 4 8 $axis $floor 0 vss floor bias_gates {
+        {M9 ib tail vss} {M0 ib ib vss} {M10 ib cmtail vss} {M9 ib tail vss}}]
+    set sinkp [ota::row sg13_hv_nmos 24 8 [expr {$axis - 42.5}] $floor 0 vss floor feedback_gates {
+        {M7 ib outp vss}}]
+    set sinkn [ota::row sg13_hv_nmos 24 8 [expr {$axis + 42.5}] $floor 0 vss floor feedback_gates {
+        {M8 ib outn vss}}]
 
     set top [ota::channel bias_gates [expr {[lindex $bias 3] + $margin}] {ib}]
     set top [ota::channel feedback_drains [expr {$top + $track_pitch}] {pload cmtail midp midn}]
-    set feedback [ota::row sg13_hv_nmos 2 16 $centre [expr {$top + $margin}] 0 vss feedback_drains feedback_gates {
-        {D vss vss vss} {M12 vcm midp cmtail} {M11 sense pload cmtail}
-        {M11 sense pload cmtail} {M14 vcm midn cmtail} {D vss vss vss}}]
+    set feedback [ota::row sg13_hv_nmos 2 16 $axis [expr {$top + $margin}] 0 vss feedback_drains feedback_gates {
+        {M12 vcm midp cmtail} {M11 sense pload cmtail} {M11 sense pload cmtail} {M14 vcm midn cmtail}}]
 
-    set top [ota::channel feedback_gates [expr {[lindex $feedback 3] + $margin}] {sense vcm}]
+    set level [expr {max([lindex $sinkp 3], [lindex $feedback 3])}]
+    set top [ota::channel feedback_gates [expr {$level + $margin}] {ib sense vcm}]
     set top [ota::channel input_drains [expr {$top + $track_pitch}] {midp midn tail}]
-    set input [ota::row sg13_hv_nmos 10 6 $centre [expr {$top + $margin}] 0 vss input_drains input_gates {
-        {D vss vss vss} {M1 inp midp tail} {M2 inn midn tail} {M2 inn midn tail}
-        {M1 inp midp tail} {M1 inp midp tail} {M2 inn midn tail} {M2 inn midn tail}
-        {M1 inp midp tail} {M1 inp midp tail} {M2 inn midn tail} {M2 inn midn tail}
-        {M1 inp midp tail} {D vss vss vss}}]
+    set upper [expr {$top + $margin}]
+    set input [ota::row sg13_hv_nmos 30 6 $axis $upper 0 vss input_drains input_gates {
+        {M1 inp midp tail} {M2 inn midn tail} {M2 inn midn tail} {M1 inp midp tail}}]
 
+    # The output groups are upside down, with their sources next to the vdd strap
+    set outputp [ota::row sg13_hv_pmos 50 1 [expr {$axis - 36.3}] $upper 1 vdd input_drains output_drains \
+                     [lrepeat 4 {M5 midp outp vdd}]]
+    set outputn [ota::row sg13_hv_pmos 50 1 [expr {$axis + 36.3}] $upper 1 vdd input_drains output_drains \
+                     [lrepeat 4 {M6 midn outn vdd}]]
+
+    # Loads in common centroid around the CMFB diode M13
     set top [ota::channel input_gates [expr {[lindex $input 3] + $margin}] {inp inn}]
     set top [ota::channel load_drains [expr {$top + $track_pitch}] {midp midn pload}]
-    set load [ota::row sg13_hv_pmos 2 8 $centre [expr {$top + $margin}] 0 vdd load_drains load_gates {
-        {D vdd vdd vdd} {M3 pload midp vdd} {M4 pload midn vdd} {M4 pload midn vdd}
-        {M3 pload midp vdd} {M4 pload midn vdd} {M13 pload pload vdd}
-        {M13 pload pload vdd} {M3 pload midp vdd} {M3 pload midp vdd}
-        {M3 pload midp vdd} {M4 pload midn vdd} {M4 pload midn vdd} {D vdd vdd vdd}}]
+    set loads [expr {$top + $margin}]
+    set loadp [ota::row sg13_hv_pmos 5 8 [expr {$axis - 18.1}] $loads 0 vdd load_drains output_drains {
+        {M3 pload midp vdd} {M4 pload midn vdd}}]
+    set diode [ota::row sg13_hv_pmos 4 8 $axis $loads 0 vdd load_drains output_drains {
+        {M13 pload pload vdd}}]
+    set loadn [ota::row sg13_hv_pmos 5 8 [expr {$axis + 18.1}] $loads 0 vdd load_drains output_drains {
+        {M4 pload midn vdd} {M3 pload midp vdd}}]
 
-    # The output row is upside down, with its sources next to the vdd strap
-    set top [ota::channel load_gates [expr {[lindex $load 3] + $margin}] {pload}]
-    set top [ota::channel output_gates [expr {$top + $track_pitch}] {midp midn}]
-    set units {{D vdd vdd vdd}}
-    for {set i 0} {$i < 5} {incr i} {
-        lappend units {M5 midp outp vdd} {M6 midn outn vdd} {M6 midn outn vdd} {M5 midp outp vdd}
-    }
-    lappend units {D vdd vdd vdd}
-    set output [ota::row sg13_hv_pmos 20 1 $centre [expr {$top + $margin}] 1 vdd output_gates output_drains $units]
-    set top [ota::channel output_drains [expr {[lindex $output 3] + $margin}] {outp outn}]
+    set level [expr {max([lindex $outputp 3], [lindex $loadp 3])}]
+    set top [ota::channel output_drains [expr {$level + $margin}] {pload outp outn}]
     set core_top [expr {$top + $margin}]
 
-    # Passives east of the core, symmetric about their own centre line.  The
-    # capacitors lie over the resistors, which use no metal above metal2.
-    #
-    # R3 and R4 are each 50 straight segments of 77.8 um in series, 3.89 mm in
-    # all.  R3 runs from its outer end (outp) to the middle (sense), and R4 is
-    # its mirror image, so the sense node sits beside R1 and R2 in the centre.
-    set east_trunk [expr {[lindex $bias 1] + 2.5}]
-    set passive [expr {$east_trunk + 58.14}]
-    set r3 [ota::resistor R3 0.5 77.8 50 [expr {$passive - 28.62}] [expr {$floor + 39.89}]]
-    set r4 [ota::resistor R4 0.5 77.8 50 [expr {$passive + 28.62}] [expr {$floor + 39.89}]]
+    # Passives at the east end above the floor channel, symmetric about their
+    # own centre line, with R1 and R2 between the capacitors
+    set east_trunk [expr {[lindex $sinkn 1] + 5.0}]
+    set passive [expr {$width - 56.0}]
     set miller [ota::resistor R1 1 75 2 $passive [expr {$floor + 38.49}]]
-    lassign $r3 heads3 bottom top left3 floor3 right3 ceiling
-    lassign $r4 heads4 - - left4 - right4
-    lassign $miller heads12 - top12 left12 floor12 right12
-    ota::chain $heads3 $bottom $top 0.5
-    ota::chain [lreverse $heads4] $bottom $top 0.5
-
-    set width [expr {$right4 + 2.5}]
+    lassign $miller heads12 bottom12 top12 left12 floor12 right12 ceiling
     set height [expr {max($core_top, $ceiling + 1.5) + $strap}]
 
-    # Lower resistor ends to the floor channel
-    foreach {x net} [list [lindex $heads3 0] outp [lindex $heads3 end] sense \
-                         [lindex $heads4 0] sense [lindex $heads4 end] outn \
-                         [lindex $heads12 0] midp [lindex $heads12 1] midn] {
-        ota::stub floor $net $x $bottom
+    # Lower heads of R1 and R2 to the floor channel
+    foreach x $heads12 net {midp midn} {
+        ota::stub floor $net $x $bottom12
     }
 
     # Capacitors, top plate first in the schematic
@@ -397,44 +420,45 @@ proc ota::draw {} {
     }
 
     # Trunks
-    ota::trunk ib [expr {$centre - 6}] {floor bias_gates}
-    ota::trunk cmtail [expr {$centre + 6}] {floor feedback_drains}
-    ota::trunk tail [expr {$centre - 12}] {floor input_drains}
-    ota::trunk pload [expr {$centre + 12}] {feedback_drains load_drains load_gates}
-    ota::trunk sense [expr {$centre + 18}] {floor feedback_gates}
-    ota::trunk midp [expr {$centre - 30}] {floor feedback_drains input_drains load_drains output_gates}
-    ota::trunk midn [expr {$centre + 30}] {floor feedback_drains input_drains load_drains output_gates}
+    ota::trunk ib [expr {$axis - 6}] {floor bias_gates feedback_gates}
+    ota::trunk cmtail [expr {$axis + 6}] {floor feedback_drains}
+    ota::trunk tail [expr {$axis - 12}] {floor input_drains}
+    ota::trunk pload [expr {$axis + 12}] {feedback_drains load_drains output_drains}
+    ota::trunk sense [expr {$axis + 18}] {floor feedback_gates}
+    ota::trunk midp [expr {$axis - 30}] {floor feedback_drains input_drains load_drains}
+    ota::trunk midn [expr {$axis + 30}] {floor feedback_drains input_drains load_drains}
     ota::trunk outp $east_trunk {floor output_drains}
     ota::trunk outn [expr {$east_trunk + 2.0}] {floor output_drains}
 
     # Pin tracks run out to the edges
     set sides {inp input_gates west inn input_gates west outp floor east outn floor east
-               vcm feedback_gates west ib bias_gates west}
+               vcm feedback_gates west ib feedback_gates west}
     foreach {net channel side} $sides {
         ota::reach $channel $net [expr {$side eq "west" ? 0.2 : $width - 0.2}]
     }
     ota::route
 
-    # Supplies.  Metal1 joins every guard ring to its strap.
+    # Supplies.  Metal1 joins every guard ring to its strap, the rings above
+    # the strip through the strip's own ring.
     ota::strap 0 $strap
     ota::strap [expr {$height - $strap}] $height
     set bottom_edge [expr {$strap - 0.1}]
     set top_edge [expr {$height - $strap + 0.1}]
-    foreach {left right ring} [list [lindex $bias 0] [lindex $bias 1] [lindex $bias 2] \
-                                   $left3 $right3 $floor3 $left4 $right4 $floor3 \
-                                   $left12 $right12 $floor12] {
-        ota::rect metal1 [expr {$left - 0.08}] $bottom_edge [expr {$right + 0.08}] $ring
+    ota::rect metal1 [expr {$strip_left - 0.08}] $bottom_edge [expr {$strip_right + 0.08}] $strip_bottom
+    foreach box [list $bias $sinkp $sinkn [list $left12 $right12 $floor12]] {
+        lassign $box left right ring
+        ota::rect metal1 [expr {$left - 0.08}] $strip_top [expr {$right + 0.08}] $ring
     }
-    foreach {upper lower} [list $feedback $bias $input $feedback] {
-        foreach x [lrange $upper 0 1] {
-            ota::rect metal1 [expr {$x - 0.4}] [lindex $lower 3] [expr {$x + 0.4}] [lindex $upper 2]
-        }
+    foreach x [lrange $feedback 0 1] {
+        ota::rect metal1 [expr {$x - 0.4}] $strip_top [expr {$x + 0.4}] [lindex $feedback 2]
     }
-    foreach x [lrange $load 0 1] {
-        ota::rect metal1 [expr {$x - 0.4}] [lindex $load 2] [expr {$x + 0.4}] $top_edge
+    foreach x [lrange $input 0 1] {
+        ota::rect metal1 [expr {$x - 0.4}] [lindex $feedback 3] [expr {$x + 0.4}] [lindex $input 2]
     }
-    ota::rect metal1 [expr {[lindex $output 0] - 0.08}] [lindex $output 3] \
-        [expr {[lindex $output 1] + 0.08}] $top_edge
+    foreach box [list $outputp $outputn $loadp $diode $loadn] {
+        lassign $box left right - ring
+        ota::rect metal1 [expr {$left - 0.08}] $ring [expr {$right + 0.08}] $top_edge
+    }
 
     # Pins in the schematic's order
     set index 1

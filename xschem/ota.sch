@@ -8,11 +8,11 @@ T {Input pair} -700 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -660 -200 0 0 {name=M1
 l=6u
 w=60u
-ng=6
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=20.4p ad=20.4p ps=120.68u pd=120.68u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=20.4p ad=20.4p ps=121.36u pd=121.36u"
 }
 C {devices/lab_pin.sym} -640 -230 0 0 {name=l1 lab=midp}
 C {devices/lab_pin.sym} -640 -170 0 0 {name=l2 lab=tail}
@@ -21,11 +21,11 @@ C {devices/lab_pin.sym} -640 -200 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -460 -200 0 0 {name=M2
 l=6u
 w=60u
-ng=6
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=20.4p ad=20.4p ps=120.68u pd=120.68u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=20.4p ad=20.4p ps=121.36u pd=121.36u"
 }
 C {devices/lab_pin.sym} -440 -230 0 0 {name=l5 lab=midn}
 C {devices/lab_pin.sym} -440 -170 0 0 {name=l6 lab=tail}
@@ -40,7 +40,7 @@ ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=2.72p ps=16.68u pd=16.68u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=2.72p ad=2.72p ps=17.36u pd=17.36u"
 }
 C {devices/lab_pin.sym} -540 10 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} -540 70 0 0 {name=l10 lab=vss}
@@ -50,11 +50,11 @@ T {Tail, two bias fingers: 10 uA} -700 110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -660 -480 0 0 {name=M3
 l=8u
 w=10u
-ng=5
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=3.4p ps=20.68u pd=20.68u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=3.4p ps=21.36u pd=21.36u"
 }
 C {devices/lab_pin.sym} -640 -450 0 0 {name=l13 lab=midp}
 C {devices/lab_pin.sym} -640 -510 0 0 {name=l14 lab=vdd}
@@ -63,27 +63,27 @@ C {devices/lab_pin.sym} -640 -480 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} -460 -480 0 0 {name=M4
 l=8u
 w=10u
-ng=5
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=3.4p ps=20.68u pd=20.68u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.4p ad=3.4p ps=21.36u pd=21.36u"
 }
 C {devices/lab_pin.sym} -440 -450 0 0 {name=l17 lab=midn}
 C {devices/lab_pin.sym} -440 -510 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} -480 -480 0 0 {name=l19 lab=pload}
 C {devices/lab_pin.sym} -440 -480 0 1 {name=l20 lab=vdd}
-T {Loads, five 2/8 fingers: 6.25 uA} -700 -580 0 0 0.3 0.3 {}
+T {Loads, two 5/8 fingers: 6.25 uA} -700 -580 0 0 0.3 0.3 {}
 T {saturated under the Vsg of M5 at every corner} -700 -550 0 0 0.3 0.3 {}
 T {Second stage} -200 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -160 -480 0 0 {name=M5
 l=1u
 w=200u
-ng=10
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=68p ad=68p ps=400.68u pd=400.68u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=68p ad=68p ps=402.72u pd=402.72u"
 }
 C {devices/lab_pin.sym} -140 -450 0 0 {name=l21 lab=outp}
 C {devices/lab_pin.sym} -140 -510 0 0 {name=l22 lab=vdd}
@@ -92,11 +92,11 @@ C {devices/lab_pin.sym} -140 -480 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -480 0 0 {name=M6
 l=1u
 w=200u
-ng=10
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=68p ad=68p ps=400.68u pd=400.68u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=68p ad=68p ps=402.72u pd=402.72u"
 }
 C {devices/lab_pin.sym} 60 -450 0 0 {name=l25 lab=outn}
 C {devices/lab_pin.sym} 60 -510 0 0 {name=l26 lab=vdd}
@@ -107,7 +107,7 @@ T {second pole near 2 MHz in 33 pF} -200 -550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -160 40 0 0 {name=M7
 l=8u
 w=24u
-ng=6
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} -140 40 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 40 0 0 {name=M8
 l=8u
 w=24u
-ng=6
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 60 10 0 0 {name=l33 lab=outn}
 C {devices/lab_pin.sym} 60 70 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l35 lab=ib}
 C {devices/lab_pin.sym} 60 40 0 1 {name=l36 lab=vss}
-T {Sinks, six bias fingers: 30 uA} -200 110 0 0 0.3 0.3 {}
+T {Sinks, six times the bias diode: 30 uA} -200 110 0 0 0.3 0.3 {}
 T {L 8 um for output resistance} -200 140 0 0 0.3 0.3 {}
 T {Miller RC} 240 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 280 -260 0 0 {name=C1
@@ -223,7 +223,7 @@ T {CMFB error amplifier} 1000 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -480 0 0 {name=M13
 l=8u
 w=4u
-ng=2
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 1060 -450 0 0 {name=l53 lab=pload}
 C {devices/lab_pin.sym} 1060 -510 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1020 -480 0 0 {name=l55 lab=pload}
 C {devices/lab_pin.sym} 1060 -480 0 1 {name=l56 lab=vdd}
-T {Diode, two load fingers: 2.5 uA} 1000 -580 0 0 0.3 0.3 {}
+T {Diode, 0.4 of a load: 2.5 uA} 1000 -580 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -200 0 0 {name=M11
 l=16u
 w=4u
@@ -241,7 +241,7 @@ ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.36p ad=1.36p ps=9.36u pd=9.36u"
 }
 C {devices/lab_pin.sym} 1060 -230 0 0 {name=l57 lab=pload}
 C {devices/lab_pin.sym} 1060 -170 0 0 {name=l58 lab=cmtail}
