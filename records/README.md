@@ -1,33 +1,47 @@
 # Recorded runs
 
-These runs take too long for CI, or look at one effect in isolation. Each is a make target that runs `signoff sim` on records/recorded.toml, and its figures below were copied from that run on schematic netlists.
+These runs take too long for CI, or look at one effect in isolation. Each runs `signoff sim` on records/recorded.toml, and its figures below were copied from that run on schematic netlists.
 
 ## Control-voltage window (`make window`)
 
-The `vcshift` bench sweeps the integrator's differential output from -2 V to 2 V with `gf` from an ideal source at `0.7212 vdd - 1.45 V`, loads `gtune` with 150 pF and `ivc` with the limiter at balance, and reports `vc = gf - gtune` at both ends.
+The `vcshift` bench sweeps the integrator's differential output from -2 V to 2 V. `gf` and the MRC well level come from the `bias` block's replica and well buffer, `gtune` is loaded with 100 pF of MRC gates and `ivc` with the limiter at balance. The bench reports `vc = gf - gtune` at both clamps and with the integrator's outputs 0.5 V either side of `vcm`, and the `gtune` driver's tracking error where `vc` crosses 0.66 V. The figures below are from `make window` on the schematic netlists, each row from the run at its corner.
 
-| Corner | vc low (V) | vc high (V) | vc at 0 V (V) | Slope (V/V) | Clamp leakage at -1 V (nA) |
-|---|---|---|---|---|---|
-| tt | 0.123 | 0.597 | 0.369 | 0.227 | 0.21 |
-| ss_hot | 0.132 | 0.510 | 0.389 | 0.181 | 3.28 |
-| ss_cold | 0.140 | 0.540 | 0.400 | 0.212 | 0.03 |
-| ff_cold | 0.117 | 0.565 | 0.341 | 0.235 | 0.03 |
+| Corner | gf (V) | vc low (V) | vc high (V) | vc at -1 V and +1 V (V) | Slope (V/V) | gtune at the top (V) | Driver error at vc 0.66 V (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.184 | 0.073 | 0.724 | 0.115, 0.674 | 0.300 | 0.461 | -0.48 |
+| ss_hot | 1.015 | 0.079 | 0.776 | 0.155, 0.673 | 0.290 | 0.240 | -1.24 |
+| ss_cold | 0.891 | 0.086 | 0.755 | 0.141, 0.690 | 0.300 | 0.137 | -1.75 |
+| ff_cold | 1.358 | 0.071 | 0.667 | 0.085, 0.651 | 0.308 | 0.692 | -0.35 |
 
-With the MRC unit's beta from the `mrc` bench (0.569, 0.461, 0.705 and 0.717 uA/V2 at tt, ss_hot, ss_cold and ff_cold) and C of 20 pF (22 pF and 18 pF at the wcs and bcs capacitor corners), the window spans about 2.8 to 13.5 kHz at tt, 2.2 to 8.5 kHz at ss_hot, 3.6 to 13.8 kHz at ss_cold and 3.7 to 17.9 kHz at ff_cold. The window is too narrow for 3 to 10 kHz at every corner: its two ends are 4 to 5 apart in `vc`, and the corners need about 6.3.
+The `gf` column is the `bias` bench at each corner. The MRC wells sit one divider unit above `vcm` (0.17 V at 3.0 V, 0.20 V at 3.6 V), which lowers the MRC threshold and lifts `gf` by 0.27 V against wells at `vdd`, with the overdrive at `gf` unchanged (0.40 to 0.46 V, `bias` bench).
 
-## Charge injected into gtune (`make injection`)
+At the clamps themselves the driver's output stage leaves saturation at the two 3.0 V corners, with errors of 15 mV (ss_hot, `gtune` at 0.24 V) and 23 mV (ss_cold, 0.14 V), which only rounds the top of the window beyond the lock points.
 
-The injection bench runs the master, the all-pass and the slave at tt with `gf - gtune` set to 0.217 V (the locked value at 5 kHz), a 300 mV tone at 5 kHz on the reference and the signal, and `gtune` fed through a resistor from an ideal level with the loop open.
+The `mrc` bench, with `gf` and the wells from `bias`, gives the unit's beta as 0.626, 0.504, 0.773 and 0.797 uA/V2 at tt, ss_hot, ss_cold and ff_cold. With C of 20 pF (22 pF and 18 pF at the wcs and bcs capacitor corners), f0 per volt of `vc` is 24.9, 18.2, 28.0 and 35.2 kHz/V, and the window in frequency is as follows.
 
-| Feed | Extra capacitance on gtune | gtune ripple (mV peak-to-peak) | Slave THD (dBc) |
+| Corner | f0 per volt (kHz/V) | Window (kHz) | vc for 2.7 and 11 kHz (V) |
 |---|---|---|---|
-| 104 kOhm | none | 8.53 | -47.5 |
-| 520 kOhm | none | 10.18 | -44.4 |
-| 1.04 MOhm | none | 10.11 | -44.1 |
-| 104 kOhm | 200 pF | 4.10 | -51.3 |
-| 104 kOhm | 400 pF | 2.60 | -53.3 |
+| tt | 24.9 | 1.82 to 18.0 | 0.108, 0.442 |
+| ss_hot | 18.2 | 1.44 to 14.1 | 0.148, 0.604 |
+| ss_cold | 28.0 | 2.41 to 21.1 | 0.097, 0.393 |
+| ff_cold | 35.2 | 2.51 to 23.5 | 0.077, 0.312 |
 
-With an ideal `gtune` the same slave gives HD3 near -56 dBc, so the injected charge costs most of the THD margin. The design now holds `gtune` with 200 pF inside `vcshift`.
+The window covers 3 to 10 kHz with 10% to spare at every corner. The binding ends are the low clamp at ff_cold (2.51 kHz) and the top at ss_hot, where `vc` reaches 0.604 V with `gtune` at 0.41 V, well above the driver's floor. The lock points need the most integrator swing at 3 kHz at ss_cold, where `vc` of 0.107 V lies beyond the 0.141 V that -1 V of differential output gives, so one integrator output stands more than 0.5 V above `vcm` at 3.0 V. At 10 kHz at ss_hot, 0.549 V lies between the 0.438 V at 0 V and the 0.673 V at +1 V.
+
+## Charge injected into gtune (injection bench)
+
+The injection bench runs the master, the all-pass and the slave on the gate drivers of `bias` and `vcshift`, with the loop open. The integrator's outputs are held where `vc` sets the slave's f0 to the tone, from the `mrc` bench's f0 per volt at that corner, and a 300 mV tone passes the reference input and the slave. The bench reports the peak-to-peak ripple on `gtune`, on `gf` and on `vc` over the fifth millisecond, the slave's THD, and how far the first op-amp's outputs rise above the well at their peaks. Each row is one run of `signoff sim records/recorded.toml injection` at the corner and tone shown.
+
+| Corner | Tone (kHz) | vc (V) | gtune ripple (mV pp) | gf ripple (mV pp) | vc ripple (% of vc) | Slave THD (dBc) | p+ junction forward (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 0.120 | 0.027 | 0.019 | 0.008 | -51.5 | 18 |
+| tt | 5 | 0.201 | 0.075 | 0.052 | 0.012 | -52.3 | 23 |
+| tt | 10 | 0.402 | 0.263 | 0.187 | 0.020 | -53.7 | 30 |
+| ss_hot | 5 | 0.275 | 0.117 | 0.082 | 0.014 | -50.5 | 52 |
+| ss_cold | 5 | 0.179 | 0.061 | 0.043 | 0.011 | -52.2 | 28 |
+| ff_cold | 5 | 0.142 | 0.037 | 0.026 | 0.009 | -56.3 | -21 |
+
+In the first cut, `gtune` was fed through 104 kOhm and held by 200 pF, and the same bench at tt and 5 kHz gave 8.5 mV of ripple on `gtune` and -47.5 dBc. The drivers now hold both gates within a fraction of a millivolt. With an ideal `gtune` at the same `vc` the slave gives -52.3 dBc at tt and 5 kHz as well (a design run on a copy of this bench's deck), so the remaining THD is the biquad's own. The p+ sources of the MRC units rise at most 52 mV above their well at 85 C, where the junctions carry no significant current.
 
 ## Supply tone (`make supplytone`)
 
