@@ -21,8 +21,10 @@ TIMBEL lock: the whole IP locks to the reference, then a held slave copy gives A
 .csparam period={period}
 .csparam tstop={tstop}
 .csparam vddval={vdd}
-* Each analysis of the held copy follows a reset, because a second operating
-* point from an old state did not converge.
+* The held copy's operating point misses Newton iteration and comes from
+* ngspice's pseudo-transient, run for 5 ms with the supplies ramped over 1 ms
+* so that the bias replicas settle. Each analysis of the held copy follows a
+* reset, because a second operating point from an old state did not converge.
 
 * supplies, each circuit is dead while the other runs
 vdd vdd 0 {held > 0.5 ? 0 : vdd}
@@ -78,6 +80,7 @@ chloadn houtn 0 5p
 .control
 set num_threads=1
 set freference = $&fref
+optran 1 0 0 10u 5m 1m
 
 * Start search on the held copy. Its phase at fref in the middle of the
 * window gives f0/fref for a bandpass of Q near 5, and f0 is close to
@@ -134,6 +137,10 @@ alterparam held = 0
 reset
 destroy all
 
+* The IP's own operating point keeps the short default fallback, which holds
+* the integrator at its .ic values.
+optran 1 1 1 100n 10u 0
+
 * lock transient
 save v(xip.gf) v(xip.gtune) v(outp) v(outn) i(vdd)
 let tmax = period/100
@@ -185,6 +192,7 @@ echo "power_mw = $&power_mw"
 set vctarget = $&vclock
 
 * hold the copy at the locked control voltage
+optran 1 0 0 10u 5m 1m
 alterparam held = 1
 reset
 destroy all
