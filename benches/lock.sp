@@ -6,7 +6,7 @@ TIMBEL lock: the whole IP locks to the reference, then a held slave copy gives A
 
 .param fref=5000
 .param period={1/fref}
-.param tsettle=3m
+.param tsettle=1.5m
 .param tstop={tsettle + 5m}
 .param ampl=0.15
 * held 1 powers the held copy alone, held 0 runs the IP with the copy off
@@ -93,14 +93,14 @@ let detune = (imag(h)/real(h))/5
 let ratio = (detune + sqrt(detune*detune + 4))/2
 set ratio0 = $&ratio
 reset
-dc vhold -1.5 1.5 0.01
+dc vhold -1.5 1.5 0.02
 set curveplot = $curplot
 let hvc = v(hgf) - v(hgtune)
 let vc_bottom = vecmin(hvc)
 let vc_top = vecmax(hvc)
 set vcbottom = $&vc_bottom
 set vctop = $&vc_top
-let vc_middle = hvc[150]
+let vc_middle = hvc[75]
 set vc0 = $&vc_middle
 let vc_guess = vc_middle/$ratio0
 if vc_guess < 1.001*vc_bottom
@@ -135,7 +135,6 @@ alterparam vstart = $&vd_start
 alterparam vheld = 0
 alterparam held = 0
 reset
-destroy all
 
 * The IP's own operating point keeps the short default fallback, which holds
 * the integrator at its .ic values.
@@ -190,18 +189,17 @@ meas tran isupply avg i(vdd) from=$&tp1 to=$&tstop
 let power_mw = -isupply*vddval*1e3
 echo "power_mw = $&power_mw"
 set vctarget = $&vclock
+set tranplot = $curplot
 
-* hold the copy at the locked control voltage
+* hold the copy at the locked control voltage, found on the curve of the search
 optran 1 0 0 10u 5m 1m
-alterparam held = 1
-reset
-destroy all
-save all
-dc vhold -1.5 1.5 0.01
-let hvc = v(hgf) - v(hgtune)
+setplot $curveplot
+destroy $tranplot
 meas dc vdheld when hvc=$vctarget
 alterparam vheld = $&vdheld
+alterparam held = 1
 reset
+save all
 op
 let vc_held_v = v(hgf) - v(hgtune)
 let vc_held_err_mv = 1e3*(vc_held_v - $vctarget)
