@@ -171,6 +171,27 @@ echo "vc_lock_v = $&vclock"
 echo "vc_start_err_pct = $&vc_start_err_pct"
 echo "vc_pp_pct = $&vc_pp_pct"
 
+* Loop time constant from the settling of the period averages, where the
+* start error is large enough to read above the last wiggle
+let settle_error = abs(vcavg - vclock)
+let e1 = settle_error[1]
+if e1 > 1e-3*vclock
+  let k = 2
+  let k2 = 0
+  while k < first
+    if k2 = 0
+      if settle_error[k] < e1/4
+        let k2 = k
+      end
+    end
+    let k = k + 1
+  end
+  if k2 > 0
+    let loop_tau_ms = 1e3*(k2 - 1)*period/ln(e1/settle_error[k2])
+    echo "loop_tau_ms = $&loop_tau_ms"
+  end
+end
+
 * running slave THD and supply power over the last period
 fourier $&fref v(outp,outn)
 let thd_db = 20*log10(thd11/100)
