@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 820 620 0 1 {name=l_MB6_s lab=vdd}
 C {devices/lab_pin.sym} 820 650 0 1 {name=l_MB6_b lab=vdd}
 T {pull-up 17.5 uA, feeds R1 and the limiter, 13.5 uA at most} 740 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 650 0 0 {name=MK1
-l=10u
+l=100u
 w=0.5u
 ng=1
 m=1
@@ -300,9 +300,9 @@ C {devices/lab_pin.sym} 1120 680 0 1 {name=l_MK1_d lab=sumn}
 C {devices/lab_pin.sym} 1080 650 0 0 {name=l_MK1_g lab=sumn}
 C {devices/lab_pin.sym} 1120 620 0 1 {name=l_MK1_s lab=inp}
 C {devices/lab_pin.sym} 1120 650 0 1 {name=l_MK1_b lab=inp}
-T {clamps across the integrator capacitors} 1040 695 0 0 0.2 0.2 {}
+T {clamps across the integrator capacitors; L 100 um keeps their leak under 0.05 nA at the 3 kHz lock point at 85 C} 1040 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 650 0 0 {name=MK2
-l=10u
+l=100u
 w=0.5u
 ng=1
 m=1
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1280 650 0 0 {name=l_MK2_g lab=inp}
 C {devices/lab_pin.sym} 1320 620 0 1 {name=l_MK2_s lab=sumn}
 C {devices/lab_pin.sym} 1320 650 0 1 {name=l_MK2_b lab=sumn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 650 0 0 {name=MK3
-l=10u
+l=100u
 w=0.5u
 ng=1
 m=1
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 1480 650 0 0 {name=l_MK3_g lab=sump}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l_MK3_s lab=inn}
 C {devices/lab_pin.sym} 1520 650 0 1 {name=l_MK3_b lab=inn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 650 0 0 {name=MK4
-l=10u
+l=100u
 w=0.5u
 ng=1
 m=1
