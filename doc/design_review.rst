@@ -23,7 +23,7 @@ First review
    * - R2
      - The ``vc`` window follows the supply, because the integrator's common mode is 0.72 vdd.
      - blocks lock rows
-     - ``vcshift`` takes the integrator's differential output into a degenerated pair and steers a current through rppd below a buffered copy of ``gf``. The pair's two limits are the clamps. The window does not yet cover 3 to 10 kHz at every corner (Recorded runs, section Control-voltage window).
+     - ``vcshift`` takes the integrator's differential output into a degenerated pair and steers a current through rppd below a buffered copy of ``gf``. The pair's two limits are the clamps. The window now covers 3 to 10 kHz at every corner (see C1 below).
      - Bench ``vcshift`` (window and clamps); ``make window`` records the DC sweep at every corner; ``pullin`` at every corner.
    * - R3
      - Supply ripple reaches ``vc`` at 0.6 V/V and moves f0 by 5.8% for 10 mV at ff_cold.
@@ -53,7 +53,7 @@ First review
    * - R8
      - Op-amp noise uses up the DR budget at 300 nV/rtHz.
      - costs DR margin
-     - The op-amp's input pair is 60/6 in six fingers, 44 nV/rtHz at 3 kHz at tt.
+     - The op-amp's input pair is 60/6, drawn as two fingers of 30/6 each, 44 nV/rtHz at 3 kHz at tt on the first cut's six-finger schematic.
      - ``stability`` prints the noise; row dynamic_range.
    * - R9
      - CI time was never estimated.
@@ -93,3 +93,118 @@ Second review
      - costs the f0 mismatch margin
      - ``lock`` sweeps the held integrator voltage and sets it where the copy's ``gf - gtune`` equals the running IP's period-averaged value.
      - Rows f0_mismatch and psrr_mismatch.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a review reads a design, from its netlists, benches, records and pending list and a CI run on a clean clone, and its revision of the plan was then read once more by itself. Cases C1 to C9 come from the first reading and D1 to D5 from the second. Each entry gives what the design now does and the run that shows it. Where that run has not passed yet, the item stands in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - The ``vc`` window spans 0.12 to 0.60 V, a ratio of 4 to 5, against about 7.8 for 3 to 10 kHz with 10% to spare over the corners. The loop rested on a clamp at tt 3 kHz and at ss_hot 3 and 10 kHz.
+     - blocks f0 rows
+     - The MRC wells sit on a buffered level one divider unit above ``vcm`` (a new output ``well`` of ``bias``), and the ``gf`` replica's body on the same level, which lifts ``gf`` by about 0.27 V. ``vcshift`` has wider sinks, a lower floor current and a slope of 0.30 V/V. The window is 2.51 to 14.1 kHz at the binding corners.
+     - ``make window`` at every corner (Recorded runs, section Control-voltage window); rows f0_locked and function_corners at 3, 5 and 10 kHz.
+   * - C2
+     - The limiter needs about 7 mV for full swing and has a 3-sigma offset near 9.5 mV, while the master's output far from lock is a few millivolts, so pull-in can stall.
+     - blocks lock_time
+     - Not fixed. A two-stage limiter met the drive and offset target on its bench but stopped the cold transients and was taken back (see the design failures). The limiter keeps the first cut's stages with leaks that hold its mirrors on at -40 C.
+     - ``pullin`` from both rails at every corner (rows lock_time and pullin_settled); the limiter bench.
+   * - C3
+     - ``gtune`` was held by 200 pF through 104 kOhm against the charge the tuned gates inject at twice the signal frequency (2% ripple on ``vc``, THD -47.0 dBc at tt 3 kHz), ``gf`` hung on a 10 uA follower, and cold runs stopped at ``ibias``.
+     - blocks thd and the cold rows
+     - Two-stage class-A buffers drive ``gf`` (in ``bias``) and ``gtune`` (in ``vcshift``, behind 104 kOhm and 300 pF to ``gfbuf``), with 0.12 to 0.30 kOhm at 6 kHz. The limiter's mirrors keep a leak current at -40 C.
+     - The injection bench at every corner (0.075 mV on ``gtune`` and -52.3 dBc at tt 5 kHz, Recorded runs); row thd at every corner; lock and pull-in runs at ss_cold and ff_cold.
+   * - C4
+     - The held copy settled at another state than its sweep found at ss_cold, and the lock bench's ``.ic`` kicked the integrator to the rail.
+     - blocks cold rows
+     - The other state was ngspice's short pseudo-transient fallback stopping before the bias replicas settled, not a second solution: seeded there, Newton iteration returned to the normal point. The held copy's operating point now comes from a 5 ms pseudo-transient with the supplies ramped over 1 ms, the bench refuses a held copy more than 1 mV from the locked ``vc``, and the transient starts with the integrator's summing nodes set with its outputs.
+     - ``vc_held_err_mv`` in every lock run; ``startup`` at every corner. The 1 ms supply ramp has not been run.
+   * - C5
+     - Supply rejection with mismatch read 28.9 to 40.3 dB.
+     - blocks psrr_mismatch
+     - Not analysed yet. The supply paths into ``gf``, ``gtune`` and the wells changed with the new drivers.
+     - Row psrr_mismatch.
+   * - C6
+     - f0 with mismatch read 0.31% to 5.7%.
+     - blocks f0_mismatch
+     - Not analysed yet. The row belongs to the drawn slave, which CI does not simulate (C7).
+     - Row f0_mismatch; ``make extracted``.
+   * - C7
+     - CI took 127 to 325 CPU-minutes against 150.
+     - blocks landing
+     - Lock runs start within about 1% of lock from a phase search on the held copy, settle for 1.5 ms before their 5 ms window, and share one DC curve of the held copy. The drawn op-amp extracts to a third of its first drawing's devices. The drawn slave stays out of the CI configuration, because a lock run on it costs about four times the schematic's CPU.
+     - The README records the CI run's wall and CPU time.
+   * - C8
+     - The pull-in bench gave a lock time from a transient that stopped early, the loop constant in ``pd`` was a hand figure, and the measurement's test inputs were written at run time.
+     - minor
+     - ``pullin`` quits when its transient ends early and prints no lock time without a settled window behind it. The lock bench prints the loop time constant from its settling. The broken inputs are files in tests/cases with their generator. The ``vc`` monitor port is dropped, since probes of the held copy read ``vc`` and a follower on ``gtune`` would add a load there.
+     - ``tclsh tests/run.tcl``; ``loop_tau_ms`` in the lock runs.
+   * - C9
+     - Q read 4.43 to 4.8 on the schematic.
+     - costs Q margin
+     - The op-amps pull Q about 9% low at every f0 (see the design failures). C2 is 0.9% larger than C1 and C3.
+     - Rows q_low and q_high; q_drawn on the drawn slave, 4.80 to 5.11.
+   * - D1
+     - The window budget used the bench's ideal ``gf``.
+     - blocks f0_locked at 10 kHz
+     - The ``vcshift`` bench takes ``gf`` and the wells from ``bias``.
+     - ``make window``.
+   * - D2
+     - A higher ``vcm`` would starve the integrator's outputs at 3.0 V.
+     - costs margin
+     - ``gf`` is lifted by the wells, not by ``vcm``. The integrator still needs more than 1 V of differential output at 3 kHz at ss_cold, one output 0.5 V above ``vcm``.
+     - ``make window``; lock at 3 kHz at ss_cold.
+   * - D3
+     - Q can't be centred by the unit ratio.
+     - costs Q margin
+     - C2 trim, as C9.
+     - q_low, q_high, q_drawn.
+   * - D4
+     - The CI budget depends on the machine.
+     - blocks landing
+     - As C7.
+     - The README's CI times.
+   * - D5
+     - The drawing waited on the corner fixes.
+     - blocks the drawn rows
+     - The slave's interface was frozen first (the ``well`` port, Q by C2), and the bpf configuration with DRC, LVS and q_drawn landed with the drawing.
+     - The bpf configuration in CI.
+
+Review of the changes made for the corners
+------------------------------------------
+
+The wells on their own level, the gate drivers and the new measurement of the locked slave change the plan, so the changed plan was reviewed once more by a reviewer who had no part in it and read only the specification and that plan. The reviewer worked the cases by hand and with small ngspice checks of single devices on the kit's models. Three faults held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E1
+     - The diode-connected pMOS clamps (W/L 0.5/10) across the integrator capacitors leak near the low end of the window. At 85 C a clamp carries 0.31 nA at 0.45 V, while the multiplier's full-scale output at the 3 kHz lock point is about 1 nA, so the integrator needs a standing phase error of about 0.5 rad and f0 moves by about 5%.
+     - blocks f0 at 3 kHz
+     - The clamps are now W/L 0.5/100, a tenth of the current at the same voltage. The lock at 3 kHz went from 1.54% to 0.90% at tt and from 8.1% to 7.1% at ss_hot (lock runs on both netlists), so the clamps were only part of the error at ss_hot, and the rest is not found yet.
+     - Row f0_locked at 3 kHz at ss_hot; ``vcshift`` bench, clamp leakage at -1 V.
+   * - E2
+     - The clamp's knee moves by about 0.18 V a capacitor between -40 C and 85 C, more than the low end of the window, so a clamp set at one temperature cuts the window at the other.
+     - blocks f0 at 3 kHz
+     - As E1. The window's low end is set by ``vcshift``'s floor current, 0.7 uA through 104 kOhm. ``make window`` has not been run again with the longer clamps, so their knee against that end at -40 C and 85 C is not shown yet.
+     - ``make window`` at every corner; lock at 3 kHz at ss_hot.
+   * - E3
+     - The held copy has its own ``gtune`` driver and its own mismatch draws, so in the mismatch run it measures another slave than the running one. The driver's offset alone is about 1.8 mV sigma, about 2% of f0 at 3 kHz.
+     - costs f0_mismatch margin
+     - Not fixed. The bench matches ``gf - gtune`` at the held slave's gate nodes, which removes the driver's offset, but not the held slave's own MRC mismatch. Measuring the running slave with its integrator held was tried and dropped, because its operating point did not converge (see the design failures).
+     - Row f0_mismatch on the drawn slave.

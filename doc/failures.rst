@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix now in the design, or the reason it is still open. A figure that names a bench comes from that bench. Figures called design runs come from scratch ngspice decks run while designing, which are not kept in the project.
+Each entry is a failure met while the design was built, with its cause and the fix now in the design, or the reason it is still open. A figure that names a bench comes from that bench. Figures called design runs come from scratch ngspice decks run while designing, which are not kept in the project.
 
 Node name ``gt`` breaks ngspice expressions
 -------------------------------------------
@@ -26,7 +26,7 @@ With a comparator, inverters and nMOS switches between ``gfbuf`` and ``gtcopy``,
 Timestep failures in long runs
 ------------------------------
 
-Long runs of the whole loop stopped with "timestep too small", always reported at ``ibias``, between 1 and 11 ms into the transient and at any corner. For a given netlist the failure came at the same instant every time, and it went away with small changes to the netlist. It stayed with ideal resistors in place of rppd and with the limiter fed from an ideal current, and it went away when the bias block's ``gf`` output or its eight current outputs were replaced by ideal sources. The bias block's ``gf`` follower now runs at 10 uA instead of 2.5 uA (its feed M14 and sink M3 four times wider), so ``gf`` holds better against the MRC gates. The benches give the ``ibias`` pin 2 pF, as a pad and its wiring would, and every simulation runs with ``rshunt=1e12``, ``gmin=1e-11``, ``itl4=100`` and ``trtol=10``. With Gear integration and these options an 8 ms stretch of the lock bench at tt that had failed at 6.4 ms ran to its end, but the lock runs at ss_cold and ff_cold still stopped at 4.8 and 5.2 ms. With trapezoidal integration a 6 ms stretch of the ss_cold run passed (design runs on copies of the lock bench's deck), so the benches now use it. In the CI run the lock and pull-in runs at ss_cold and ff_cold still stop, between 1.7 and 24 ms, and this stays open. The cause inside the device models was not found, and the cold corners stopped in both runs, which points at the models' behaviour at -40 C.
+Long runs of the whole loop stopped with "timestep too small", always reported at ``ibias``, between 1 and 11 ms into the transient and at any corner. For a given netlist the failure came at the same instant every time, and it went away with small changes to the netlist. It stayed with ideal resistors in place of rppd and with the limiter fed from an ideal current, and it went away when the bias block's ``gf`` output or its eight current outputs were replaced by ideal sources. The bias block's ``gf`` follower now runs at 10 uA instead of 2.5 uA (its feed M14 and sink M3 four times wider), so ``gf`` holds better against the MRC gates. The benches give the ``ibias`` pin 2 pF, as a pad and its wiring would, and every simulation runs with ``rshunt=1e12``, ``gmin=1e-11``, ``itl4=100`` and ``trtol=10``. With Gear integration and these options an 8 ms stretch of the lock bench at tt that had failed at 6.4 ms ran to its end, but the lock runs at ss_cold and ff_cold still stopped at 4.8 and 5.2 ms. With trapezoidal integration a 6 ms stretch of the ss_cold run passed (design runs on copies of the lock bench's deck), so the benches now use it. In the first cut's CI run the lock and pull-in runs at ss_cold and ff_cold still stopped, between 1.7 and 24 ms. The low-impedance gate drivers and the leaks in the limiter's mirrors (see below) let the lock runs at every corner run to their ends.
 
 Third harmonic of the biquad
 ----------------------------
@@ -42,22 +42,77 @@ The reason is that the biquads themselves inject charge into ``gtune`` at twice 
 
 ``vcshift`` now feeds ``gtune`` through 104 kOhm and holds it with 200 pF of cmim, which also filters the loop's ripple above 5 kHz, and the integrator capacitors are 40 pF instead of 20 pF, which halves the loop constant. A driver with a low output impedance at the signal frequencies, behind a filter for the loop's ripple, would need less area and is left for the corners.
 
-Noise that reads NaN
---------------------
-
-The lock bench switches the IP's supply off before the held copy's ``.noise``. With every node of the IP at zero the output noise total came back as NaN in some runs, and the whole run was voided by the error in the line that takes its logarithm. The held copy alone gives a normal figure, and so does the IP with 0.3 V of supply or with its bias current left on (design runs), but no single device of the kit gave NaN at zero bias on its own. The bench now prints the dynamic range only when the total is a positive number, so a NaN leaves the row without a value instead of voiding the run.
-
-Held copy at the cold corners
------------------------------
-
-At ss_cold and ff_cold the held copy's operating point after its DC sweep is not the one the sweep found. At ss_cold and 5 kHz the sweep matched ``gf - gtune`` to the locked 0.193 V, and the operating point that followed gave 0.043 V (lock bench in the CI run). The copy's f0, Q, PSRR and noise at those corners are therefore not the locked slave's. The cause, probably a second operating point of ``vcshift``'s buffer at -40 C, is open.
-
 The ``vc`` window at the corners
 --------------------------------
 
-With MRC units of W/L 2/150 the top of the window held 10 kHz at tt only at its edge, and not at ss_hot. The units are now W/L 2/120. The window still spans only a ratio of 4 to 5 in ``vc`` (Recorded runs, section Control-voltage window), while 3 to 10 kHz over the corners' spread of beta over C needs about 6.3. In the CI run the loop rests on its low clamp at 3 kHz at tt (f0 5.3% high) and on its clamps at 3 and 10 kHz at ss_hot. This stays open for the corners.
+With MRC units of W/L 2/150 the top of the window held 10 kHz at tt only at its edge, and not at ss_hot. The units are now W/L 2/120. The window still spans only a ratio of 4 to 5 in ``vc`` (Recorded runs, section Control-voltage window), while 3 to 10 kHz over the corners' spread of beta over C needs about 6.3. In the CI run the loop rests on its low clamp at 3 kHz at tt (f0 5.3% high) and on its clamps at 3 and 10 kHz at ss_hot. The wells on their own level and the resized ``vcshift`` fixed this (see Wells at vdd capped the window).
 
 Pull-in park that misses the low clamp
 --------------------------------------
 
-The pull-in bench parks the loop with a 1.2 kHz reference before it steps to 8 kHz. That far below the master's f0 the detector's output is weak, and after 8 ms ``vc`` sits at 0.32 V at tt and 0.35 V at ss_hot instead of at the low clamp (pull-in bench in the CI run). The lock from the low rail is therefore not shown yet. The 20 kHz park does reach the high clamp.
+The pull-in bench parks the loop with a 1.2 kHz reference before it steps to 8 kHz. That far below the master's f0 the detector's output is weak, and after 8 ms ``vc`` sits at 0.32 V at tt and 0.35 V at ss_hot instead of at the low clamp (pull-in bench in the CI run). The lock from the low rail was therefore not shown. The pull-in bench now starts the integrator at a rail with ``.ic`` instead of parking it.
+
+Q below 5 on the schematic
+--------------------------
+
+The held slave read Q of 4.61 to 4.78 on the schematic while the unit counts give 5. Runs of the slave alone at tt, held at ``vc`` of 0.15, 0.3 and 0.5 V (design runs on copies of the ``bpf`` bench's deck), gave 4.62, 4.67 and 4.71 with the real op-amps. With both op-amps replaced by controlled sources of gain 5e4 the same runs gave 5.06, 5.10 and 5.10, and MRC units of W/L 0.5/30 gave 5.00 at every ``vc``. So the shortfall of about 0.44 comes from the op-amps and is nearly the same at every f0. Each MRC presents its summing node with the sum of its devices' conductances, several times its signal conductance, so the op-amp's finite gain at the signal frequency leaves an error there. The long units of L 120 um add a little Q back through their distributed channel capacitance. The trim is C2, which leaves w0 alone. With C2 at 116.0 um instead of 115.5 um the same runs gave 4.99 at 0.2 V and 5.08 at 0.5 V, and the drawn slave gives 4.80 to 5.11 over the four corners (row q_drawn, bpf configuration).
+
+Capacitor plates over the area limit
+------------------------------------
+
+A single cap_cmim of 115.5 um breaks the kit's limit of 5625 um2 a device. The drawn slave uses four plates of 57.75 um for each capacitor, and the schematics of the biquad and the all-pass now do the same, which adds about 0.4% through the plates' perimeter. The integrator's capacitors in ``pd`` and the ``gtune`` capacitors in ``vcshift`` are still single plates over the limit and are to be split the same way when those blocks are drawn.
+
+Lock runs that started far from lock
+------------------------------------
+
+The first cut started every lock run from the middle of the window and ran 12 to 20 ms, and the held copy took a 301-point DC sweep at the end. The lock bench now first reads the held copy's phase at fref in the middle of the window, estimates f0 from it for a bandpass of Q near 5, reads the phase once more at that estimate and corrects it by the secant, and starts the transient there. The transient runs 3 ms plus the 5 ms window of loop_settled. At tt the start came within 0.4% of lock at 10 kHz and 6.3% at 5 kHz with one reading, and a run at 5 kHz took 2 min 39 s against 3 min 37 s before, with the same f0 error, THD and power (lock bench at tt). A larger step, 50 points a period instead of 100, stopped with "timestep too small" at ``ibias`` at 10 kHz and in the pull-in bench at tt.
+
+Operating points of the held copy
+---------------------------------
+
+The held copy's second and later operating points in a run often failed source stepping, and ngspice then fell back to a pseudo-transient that stopped at another state, with ``vcm`` at 2.02 V instead of 2.38 V and ``gf - gtune`` near 0.02 V (design runs at tt on the first cut's netlists). Seeded at that state, the solver converged to the normal point, so it is not a second solution of the circuit. The lock bench now skips gmin stepping, which failed every time on the switched-off IP and cost about ten seconds an operating point, resets the circuit before each analysis of the held copy, and gives the held copy's bias levels starting guesses. It writes the held copy's AC data only when its ``gf - gtune`` agrees with the running IP's locked value within 1 mV, so a copy at another state fails the run instead of giving a figure.
+
+Noise total that reads NaN
+--------------------------
+
+ngspice's ``onoise_total`` for the held copy read NaN while every point of its output noise spectrum was finite (design run at tt, 5 kHz). The lock bench now sums the spectrum's square by the trapezoid rule on its linear grid of 400 points from f0/2 to 2 f0, and the dynamic range at tt and 5 kHz then reads 59.2 dB on the schematic.
+
+Wells at vdd capped the window
+------------------------------
+
+With the MRC wells at vdd the units' threshold carried about 0.28 V of body effect, so ``gf`` stood at 0.75 V at ss_hot. At the top of the window ``gtune`` fell to about 0.2 V, the 2/4 sink in ``vcshift`` left saturation, and ``vc`` stopped at 0.51 V. The wells now sit on a buffered level one divider unit above ``vcm``, and ``vcshift``'s sinks are 16/4. ``gf`` is 1.015 V at ss_hot, and the window covers 2.51 to 14.1 kHz at its binding corners (``make window``).
+
+Passive hold on ``gtune``
+-------------------------
+
+104 kOhm with 200 pF left 8.5 mV of injected ripple on ``gtune`` at tt and 5 kHz. Two-stage class-A drivers now hold ``gf`` and ``gtune``, behind a 104 kOhm and 300 pF filter to ``gfbuf``. The injection bench gives 0.075 mV and -52.3 dBc, the same THD as an ideal ``gtune`` gives in a design run on a copy of that bench's deck.
+
+Limiter mirrors cut off at cold
+-------------------------------
+
+A fully steered output pair left one of the limiter's mirror chains at zero current, and the ff_cold lock stopped at 5.34 ms at ``ibias``. Leak devices of 0.3/12, about 0.2 uA each, now keep both chains on, and the same design deck ran to its end.
+
+A second limiter stage that broke the cold transients
+-----------------------------------------------------
+
+A limiter with a 600/10 first pair into 150 kOhm loads 1 um wide and a second 80/4 pair into 200 kOhm reached 87 to 105% of its full swing at 2 mV with a 0.55 mV offset source, and its offset sigma was 0.18 mV over 30 seeds (limiter bench), with 270 to 310 ns of delay. Start-up at ss_cold then stopped at ``ibias`` at 0.38 ms, as did three variants, and a lock at tt stopped at 1.79 ms in one of three step settings. The first cut's limiter, and a one-stage version with the 600/10 pair, ran to their ends, so the design went back to the first cut's stages. The 0.5 um rppd loads set more than half of the offset (sigma 0.28 mV against 0.18 mV with 1 um loads). The drive far from lock stays open.
+
+Operating point of bias, biquad and ``vcshift`` together
+--------------------------------------------------------
+
+With the new drivers, the held copy (``bias``, ``bpf`` and ``vcshift``) no longer converged by Newton iteration, gmin stepping or source stepping, although each pair of those blocks did (design runs at tt). ngspice then fell back to its default pseudo-transient of 10 us, which stopped before the ``gf`` replica's 17 pF had charged from its 20 nA, and left ``vcm`` at 1.97 V and ``gf`` at 0.42 V. A pseudo-transient of 5 ms reaches ``vcm`` of 2.380 V and ``gf`` of 1.183 V at tt. Without a ramp of the supplies it took from 13 s to over 150 s for one operating point, and with the supplies ramped over 1 ms about 17 s (design runs). The lock bench sets that pseudo-transient for the held copy only, because with it the transient's own operating point did not keep the integrator at its ``.ic`` values, and the runs at the four corners began 60% to 180% away from the locked ``vc``.
+
+The drawn slave in the lock runs
+--------------------------------
+
+A 1 ms stretch of the lock bench with the three ``bpf`` instances extracted took 86 s against 12 s on schematic netlists (design runs). The first drawing of the op-amp extracted to 74 MOS fingers and 102 rppd segments, against 15 and 4 in its schematic, and about 2700 wire capacitances came with each ``bpf``. The op-amp was redrawn with fewer, wider fingers and 12 longer segments for each sense resistor, and the same stretch then took 43 to 47 s. A whole lock run on the drawn slave still costs about four times the schematic's CPU, and the rows that want the drawn slave (f0_locked, f0_mismatch, dynamic_range) would then take CI well past its budget. The CI configuration therefore simulates the schematic ``bpf``, and ``make extracted`` records the lock bench on the drawn slave.
+
+Running slave held at its integrator
+------------------------------------
+
+To measure the running slave itself rather than a held copy, the lock bench was rewritten to hold the running IP's integrator outputs through 1 Ohm from a bench source after the transient. The first operating point of that circuit, at one end of the DC sweep that maps ``vc``, failed in ngspice's pseudo-transient with "timestep too small" at ``ibias`` or ``cm`` at every corner (lock bench at the four corners). The bench went back to the held copy.
+
+Static lock error at 3 kHz and 85 C
+-----------------------------------
+
+At ss_hot and 3 kHz the loop settles at ``vc`` of 0.173 V, where the held slave's f0 is 7.1% above the reference, while the phase search on the held copy puts f0 on the reference at 0.161 V (lock bench at ss_hot, after the longer clamps of case E1, which took the error from 8.1%). At tt and 3 kHz the error is 0.90%, and at 5 and 10 kHz it is below 1% at every corner. The source of the standing phase error at 85 C and low ``vc`` is not found yet.
