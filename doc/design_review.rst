@@ -196,7 +196,7 @@ The wells on their own level, the gate drivers and the new measurement of the lo
    * - E1
      - The diode-connected pMOS clamps (W/L 0.5/10) across the integrator capacitors leak near the low end of the window. At 85 C a clamp carries 0.31 nA at 0.45 V, while the multiplier's full-scale output at the 3 kHz lock point is about 1 nA, so the integrator needs a standing phase error of about 0.5 rad and f0 moves by about 5%.
      - blocks f0 at 3 kHz
-     - The clamps are now W/L 0.5/100, a tenth of the current at the same voltage. The lock at 3 kHz went from 1.54% to 0.90% at tt and from 8.1% to 7.1% at ss_hot (lock runs on both netlists), so the clamps were only part of the error at ss_hot, and the rest is not found yet.
+     - Partly fixed. The clamps are now W/L 0.5/100, a tenth of the channel current at the same voltage, and the lock at 3 kHz went from 1.54% to 0.90% at tt and from 8.1% to 7.1% at ss_hot (lock runs on both netlists). At 85 C the leak hardly fell (2.87 nA against 3.28 nA at -1 V of integrator output, ``vcshift`` bench), because each clamp's body sits on its source, so the device that is off in a direction forward-biases its drain junction into its own well, a diode whose knee is near 0.5 V at 85 C. Moving the bodies off the sources pushes the knee beyond the integrator's swing at 3.0 V, so a clamp of another kind is needed, and none is drawn yet.
      - Row f0_locked at 3 kHz at ss_hot; ``vcshift`` bench, clamp leakage at -1 V.
    * - E2
      - The clamp's knee moves by about 0.18 V a capacitor between -40 C and 85 C, more than the low end of the window, so a clamp set at one temperature cuts the window at the other.

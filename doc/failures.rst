@@ -115,4 +115,4 @@ To measure the running slave itself rather than a held copy, the lock bench was 
 Static lock error at 3 kHz and 85 C
 -----------------------------------
 
-At ss_hot and 3 kHz the loop settles at ``vc`` of 0.173 V, where the held slave's f0 is 7.1% above the reference, while the phase search on the held copy puts f0 on the reference at 0.161 V (lock bench at ss_hot, after the longer clamps of case E1, which took the error from 8.1%). At tt and 3 kHz the error is 0.90%, and at 5 and 10 kHz it is below 1% at every corner. The source of the standing phase error at 85 C and low ``vc`` is not found yet.
+At ss_hot and 3 kHz the loop settles at ``vc`` of 0.173 V, where the held slave's f0 is 7.1% above the reference, while the phase search on the held copy puts f0 on the reference at 0.161 V (lock bench at ss_hot, after the longer clamps of case E1, which took the error from 8.1%). At tt and 3 kHz the error is 0.90%, and at 5 and 10 kHz it is below 1% at every corner. Part of it is the clamps' leak at 85 C (case E1 of the design review), which the longer clamps did not remove because it flows through the drain junction of the clamp device that is off. The rest of the standing phase error is not found yet.
