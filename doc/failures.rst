@@ -116,3 +116,8 @@ Static lock error at 3 kHz and 85 C
 -----------------------------------
 
 At ss_hot and 3 kHz the loop settles at ``vc`` of 0.173 V, where the held slave's f0 is 7.1% above the reference, while the phase search on the held copy puts f0 on the reference at 0.161 V (lock bench at ss_hot, after the longer clamps of case E1, which took the error from 8.1%). At tt and 3 kHz the error is 0.90%, and at 5 and 10 kHz it is below 1% at every corner. Part of it is the clamps' leak at 85 C (case E1 of the design review), which the longer clamps did not remove because it flows through the drain junction of the clamp device that is off. The rest of the standing phase error is not found yet.
+
+A limiter with two resistor-loaded stages
+-----------------------------------------
+
+A second attempt at the drive far from lock put two resistor-loaded gain stages ahead of the output pair: a 400/20 pair in ten fingers with a 10 uA tail into 100 kOhm loads 2 um wide, then an 80/4 pair with a 5 uA tail into 100 kOhm, with level-shift resistors of 30 and 60 kOhm so that each next pair stays in saturation, and 6/4 fold mirrors because the 2/4 ones left the output pair in triode at -40 C. Its offset sigma was 0.208 mV over seeds 1 to 30 at tt, so the 3-sigma offset of 0.62 mV met a third of 2 mV, but with that offset at its input it reached only 58% (ss_hot) to 89% (ss_cold) of full swing at 2 mV, with 245 to 276 ns of delay (limiter bench at the four corners). In the pull-in bench six of the eight runs at 8 kHz then stopped with "timestep too small" at ``ibias``, at tt during a switch of the limiter's stages, while the first cut's limiter ran the same deck at tt to its end. Variants with more gain met the drive target and stopped the cold start-up (a 10/1 output pair at 88 us at ss_cold, a third stage at 1.78 ms). The design keeps the first cut's limiter with its leaks, and the drive far from lock stays open.
