@@ -51,9 +51,8 @@ xip inp inn outp outn refp refn vcm ibias vdd 0 timbel
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-* The summing nodes are set with the outputs so that the integrator starts in its linear range.
+* integrator outputs at the searched start
 .ic v(xip.xpd.intp)={0.7212*vdd + vstart/2} v(xip.xpd.intn)={0.7212*vdd - vstart/2}
-+ v(xip.xpd.sump)={0.7212*vdd} v(xip.xpd.sumn)={0.7212*vdd}
 
 * held slave copy with its own bias, vcm, gf replica and control-voltage shifter
 xhbias hibias hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hvcm hgf hwell hvdd 0 bias
@@ -142,6 +141,9 @@ optran 1 1 1 100n 10u 0
 
 * lock transient
 save v(xip.gf) v(xip.gtune) v(outp) v(outn) i(vdd)
+* A transient that fails leaves no time vector, so the end time stays zero.
+setplot const
+let tend = 0
 let tmax = period/100
 tran $&tmax $&tstop 0 $&tmax
 let tend = time[length(time) - 1]
