@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/mrc.gds build/gds/ota.gds build/gds/bpf.gds
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlist layout layout-png sim test unit signoff window injection supplytone extracted clean
+.PHONY: all netlist layout layout-png sim test unit signoff window injection supplytone extracted crossings clean
 
 all: netlist layout
 
@@ -60,6 +60,13 @@ injection: netlist
 
 supplytone: netlist
 	signoff sim records/recorded.toml supplytone --corner tt --out build/records/supplytone
+
+# block benches, and the lock bench at 3 and 10 kHz, at the crossings; start-up from a 1 ms ramp
+CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
+crossings: netlist
+	signoff sim records/recorded.toml bias vcshift limiter mrc multiplier stability startup --corner $(CROSSINGS) --out build/records/crossings-blocks
+	signoff sim records/recorded.toml lock --corner $(CROSSINGS) --at fref=3000,10000 --samples 0 --out build/records/crossings-lock
+	signoff sim records/recorded.toml startup --corner tt,ss_hot,ss_cold,ff_cold --at tramp=1e-3 --out build/records/startup-slow
 
 # the lock bench on the drawn slave, 3, 5 and 10 kHz at every corner
 extracted: netlist layout
