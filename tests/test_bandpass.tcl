@@ -77,6 +77,18 @@ proc run_post {script run_folder fref} {
     list $status [read_text $stdout_path] [read_text $stderr_path]
 }
 
+# Figures that a post script printed, each "name = number"
+proc figures_of {stdout} {
+    set figures {}
+    foreach line [lines_of $stdout] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![bandpass::is_number $value]} {
+            error "line \"$line\" is not a figure"
+        }
+        lappend figures $name $value
+    }
+    return $figures
+}
+
 set reference [sweep_text {4700.0 5.0 1.0}]
 
 test "biquad 4.7 kHz Q 5" {
@@ -183,13 +195,7 @@ test "lock_post prints the four figures" {
     lassign [run_post $lock_post $run 5000] status stdout stderr
     expect_equal "exit status" $status 0
     expect_equal stderr $stderr ""
-    set figures {}
-    foreach line [lines_of $stdout] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![bandpass::is_number $value]} {
-            error "line \"$line\" is not a figure"
-        }
-        lappend figures $name $value
-    }
+    set figures [figures_of $stdout]
     expect_equal "figure names" [dict keys $figures] {f0_hz q f0_err_pct gain_db}
     set f0 [dict get $figures f0_hz]
     expect_near f0_hz $f0 4700.0 0.001
@@ -227,13 +233,7 @@ test "bpf_post prints f0, Q and gain" {
     lassign [run_post $bpf_post $run ""] status stdout stderr
     expect_equal "exit status" $status 0
     expect_equal stderr $stderr ""
-    set figures {}
-    foreach line [lines_of $stdout] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![bandpass::is_number $value]} {
-            error "line \"$line\" is not a figure"
-        }
-        lappend figures $name $value
-    }
+    set figures [figures_of $stdout]
     expect_equal "figure names" [dict keys $figures] {f0_hz q gain_db}
     expect_near f0_hz [dict get $figures f0_hz] 7300.0 0.001
     expect_near q [dict get $figures q] 4.6 0.01
