@@ -40,7 +40,7 @@ The multiplier's output has a large component at twice the reference, which the 
 
 The reason is that the biquads themselves inject charge into ``gtune`` at twice the signal frequency, through the gate-to-channel capacitance of the tuned MRC devices, whose channels carry the signal. The even-order part of that charge does not cancel between the two halves of an MRC unit. The injection bench (``make injection``, tt, 5 kHz, loop open) puts 8.5 mV peak-to-peak on ``gtune`` through 104 kOhm and 10.2 mV through 520 kOhm, and the slave's THD is then -47.5 dBc and -44.4 dBc, against about -56 dBc with an ideal ``gtune``. The same bench with 200 pF more on ``gtune`` and 104 kOhm gives 4.1 mV and -51.3 dBc, and with 400 pF 2.6 mV and -53.3 dBc.
 
-``vcshift`` now feeds ``gtune`` through 104 kOhm and holds it with 200 pF of cmim, which also filters the loop's ripple above 5 kHz, and the integrator capacitors are 40 pF instead of 20 pF, which halves the loop constant. A driver with a low output impedance at the signal frequencies, behind a filter for the loop's ripple, would need less area and is left for the corners.
+``vcshift`` then fed ``gtune`` through 104 kOhm and held it with 200 pF of cmim, which also filtered the loop's ripple above 5 kHz, and the integrator capacitors became 40 pF instead of 20 pF, which halved the loop constant. That passive hold has since given way to low-impedance drivers behind a filter for the loop's ripple (see Passive hold on ``gtune``).
 
 The ``vc`` window at the corners
 --------------------------------
