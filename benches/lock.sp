@@ -51,8 +51,10 @@ xip inp inn outp outn refp refn vcm ibias vdd 0 timbel
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-* integrator outputs at the searched start
+* The summing nodes are set with the outputs so that the integrator starts in
+* its linear range. With the outputs alone the ss_cold runs began with a kick.
 .ic v(xip.xpd.intp)={0.7212*vdd + vstart/2} v(xip.xpd.intn)={0.7212*vdd - vstart/2}
++ v(xip.xpd.sump)={0.7212*vdd} v(xip.xpd.sumn)={0.7212*vdd}
 
 * held slave copy with its own bias, vcm, gf replica and control-voltage shifter
 xhbias hibias hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hvcm hgf hwell hvdd 0 bias
