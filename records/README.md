@@ -28,6 +28,8 @@ The `mrc` bench, with `gf` and the wells from `bias`, gives the unit's beta as 0
 
 The window covers 3 to 10 kHz with 10% to spare at every corner. The binding ends are the low clamp at ff_cold (2.51 kHz) and the top at ss_hot, where `vc` reaches 0.604 V with `gtune` at 0.41 V, well above the driver's floor. The lock points need the most integrator swing at 3 kHz at ss_cold, where `vc` of 0.107 V lies beyond the 0.141 V that -1 V of differential output gives, so one integrator output stands more than 0.5 V above `vcm` at 3.0 V. At 10 kHz at ss_hot, 0.549 V lies between the 0.438 V at 0 V and the 0.673 V at +1 V.
 
+With the integrator clamps lengthened from L 10 um to 100 um (design review case E1), `make window` gave the same window ends within 1 mV at every corner, and a clamp leak at -1 V of integrator output of 0.034, 2.87, 0.026 and 0.031 nA at tt, ss_hot, ss_cold and ff_cold. At 85 C the leak flows through the drain junction of the clamp that is off, so the longer channel hardly lowered it there.
+
 ## Charge injected into gtune (injection bench)
 
 The injection bench runs the master, the all-pass and the slave on the gate drivers of `bias` and `vcshift`, with the loop open. The integrator's outputs are held where `vc` sets the slave's f0 to the tone, from the `mrc` bench's f0 per volt at that corner, and a 300 mV tone passes the reference input and the slave. The bench reports the peak-to-peak ripple on `gtune`, on `gf` and on `vc` over the fifth millisecond, the slave's THD, and how far the first op-amp's outputs rise above the well at their peaks. Each row is one run of `signoff sim records/recorded.toml injection` at the corner and tone shown.
@@ -46,3 +48,11 @@ In the first cut, `gtune` was fed through 104 kOhm and held by 200 pF, and the s
 ## Supply tone (`make supplytone`)
 
 The supply-tone bench puts 10 mV at 1 kHz on the supply of the running IP, locked at 5 kHz with a 300 mV tone on the slave, and reports the output at the tone and at the two sidebands relative to the 10 mV, and the tone seen on `vc`. This run has not been made on the present netlist.
+
+## Lock on the drawn slave (`make extracted`)
+
+The lock bench with every `bpf` of the bench extracted from the drawn slave, at 3, 5 and 10 kHz at every corner. This run has not been made yet.
+
+## Crossings (`make crossings`)
+
+The block benches at the crossings of the specification's ranges (ss at -40 C and 3.6 V, ff at 85 C and 3.0 V, ff with wcs passives at -40 C and 3.6 V, ss with bcs passives at 85 C and 3.0 V), the lock bench at 3 and 10 kHz there, and the start-up bench with a 1 ms supply ramp at the four corners. These runs have not been made yet.
