@@ -152,7 +152,7 @@ The first cut was read as a review reads a design, from its netlists, benches, r
      - Q read 4.43 to 4.8 on the schematic.
      - costs Q margin
      - The op-amps pull Q about 9% low at every f0 (see the design failures). C2 is 0.9% larger than C1 and C3.
-     - Rows q_low and q_high; q_drawn on the drawn slave, 4.80 to 5.11.
+     - Rows q_low and q_high; q_drawn on the drawn slave, 4.80 to 5.12.
    * - D1
      - The window budget used the bench's ideal ``gf``.
      - blocks f0_locked at 10 kHz

@@ -55,7 +55,7 @@ The pull-in bench parks the loop with a 1.2 kHz reference before it steps to 8 k
 Q below 5 on the schematic
 --------------------------
 
-The held slave read Q of 4.61 to 4.78 on the schematic while the unit counts give 5. Runs of the slave alone at tt, held at ``vc`` of 0.15, 0.3 and 0.5 V (design runs on copies of the ``bpf`` bench's deck), gave 4.62, 4.67 and 4.71 with the real op-amps. With both op-amps replaced by controlled sources of gain 5e4 the same runs gave 5.06, 5.10 and 5.10, and MRC units of W/L 0.5/30 gave 5.00 at every ``vc``. So the shortfall of about 0.44 comes from the op-amps and is nearly the same at every f0. Each MRC presents its summing node with the sum of its devices' conductances, several times its signal conductance, so the op-amp's finite gain at the signal frequency leaves an error there. The long units of L 120 um add a little Q back through their distributed channel capacitance. The trim is C2, which leaves w0 alone. With C2 at 116.0 um instead of 115.5 um the same runs gave 4.99 at 0.2 V and 5.08 at 0.5 V, and the drawn slave gives 4.80 to 5.11 over the four corners (row q_drawn, bpf configuration).
+The held slave read Q of 4.61 to 4.78 on the schematic while the unit counts give 5. Runs of the slave alone at tt, held at ``vc`` of 0.15, 0.3 and 0.5 V (design runs on copies of the ``bpf`` bench's deck), gave 4.62, 4.67 and 4.71 with the real op-amps. With both op-amps replaced by controlled sources of gain 5e4 the same runs gave 5.06, 5.10 and 5.10, and MRC units of W/L 0.5/30 gave 5.00 at every ``vc``. So the shortfall of about 0.44 comes from the op-amps and is nearly the same at every f0. Each MRC presents its summing node with the sum of its devices' conductances, several times its signal conductance, so the op-amp's finite gain at the signal frequency leaves an error there. The long units of L 120 um add a little Q back through their distributed channel capacitance. The trim is C2, which leaves w0 alone. With C2 at 116.0 um instead of 115.5 um the same runs gave 4.99 at 0.2 V and 5.08 at 0.5 V, and the drawn slave gives 4.80 to 5.12 over the four corners (row q_drawn, bpf configuration).
 
 Capacitor plates over the area limit
 ------------------------------------
