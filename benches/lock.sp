@@ -236,7 +236,8 @@ if abs(vc_held_err_mv) < 1
 end
 
 * A held copy away from the running IP's control voltage would measure another
-* filter, so the AC data is written only when the two agree within 1 mV.
+* filter, so its AC data, supply rejection and noise follow only when the two
+* agree within 1 mV.
 reset
 let fstart = $freference/10
 let fstop = $freference*10
@@ -246,6 +247,7 @@ if $heldgood > 0
   wrdata held_ac.txt h
 else
   echo "held copy at another control voltage than the running IP"
+  quit 0
 end
 
 * supply rejection, every supply path of the copy
