@@ -6,7 +6,9 @@ TIMBEL pull-in: the integrator starts at one of its rails and the loop pulls in 
 
 * rail 0 starts the integrator at the low end of the vc window, rail 1 at the top
 .param fref=8000 rail=0
-* The vcshift bench puts vc on its clamps beyond 1.5 V of integrator differential output.
+* 1.5 V of integrator differential output is the rail. In the CI run the first
+* period's vc sat within 15 mV of the window's clamps at every corner and rail
+* but the top one at ss_hot, where it sat 54 mV inside.
 .param vrail=1.5
 .param vstart={(2*rail - 1)*vrail}
 .param tstop=15m
@@ -43,6 +45,8 @@ set num_threads=1
 save v(xip.gf) v(xip.gtune)
 let period = 1/fref
 let tmax = period/100
+* A transient that fails leaves no time vector, so the end time stays zero.
+let tend = 0
 tran $&tmax $&tstop 0 $&tmax
 let tend = time[length(time) - 1]
 if tend < 0.999*tstop

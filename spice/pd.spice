@@ -7,7 +7,7 @@ xl inp inn gatep gaten gfbuf ivc ib1 vdd vss limiter
 * multiplier
 xm sumn sump refp refn gatep gaten well multiplier
 
-* integrator, 53 pF: with vcshift's 0.30 V/V slope the loop constant stays that of 40 pF and 0.23 V/V
+* integrator, 53 pF for a loop time constant of 0.35 to 0.8 ms (lock bench, CI run)
 xi sump sumn intp intn vcm ib2 vdd vss ota
 xcp intp sumn cap_cmim w=187.6u l=187.6u
 xcn intn sump cap_cmim w=187.6u l=187.6u
