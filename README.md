@@ -96,7 +96,7 @@ The pull-in bench starts the integrator at either rail with an 8 kHz reference a
 | tt | low | 0.075 | 0.314 |  | 47.964 |
 | tt | high | 0.734 | 0.317 | 7.88 | 0.006 |
 
-The whole of CI (`.ci/run` on that clean clone, 8 cores) took 19 min 44 s of wall time and 144.4 minutes of CPU (user time 8667 s).
+The whole of CI (`.ci/run` on that clean clone, 8 cores) took 19 min 44 s of wall time and 144.4 minutes of CPU (user time 8667 s). The last run, on a clean clone of commit 6fbe6a1, whose rows read the same, took 23 min 54 s of wall time and 175.1 minutes of CPU (user time 10505 s), over the budget of 150 CPU-minutes, so the budget is not yet held from run to run (listed in signoff/pending).
 
 ## Blocks
 
