@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/mrc.gds build/gds/ota.gds build/gds/bpf.gds
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlist layout layout-png sim test unit signoff window injection supplytone extracted crossings clean
+.PHONY: all netlist layout model layout-png sim test unit signoff window injection supplytone extracted crossings clean
 
-all: netlist layout
+all: netlist layout model
 
 netlist: $(NETLISTS)
 
@@ -19,6 +19,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+model: build/model/timbel.osdi
+
+build/model/timbel.osdi: model/timbel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Magic runs in a folder of its own under build, where it leaves its files
 layout: $(LAYOUTS)
