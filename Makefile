@@ -9,6 +9,7 @@ LAYOUTS := build/gds/mrc.gds build/gds/ota.gds build/gds/bpf.gds
 CORNERS := tt ss_hot ss_cold ff_cold
 
 .PHONY: all netlist layout model layout-png sim test unit signoff window injection supplytone extracted crossings clean
+.PHONY: model-fits model-sweep model-spectrum model-pullin
 
 all: netlist layout model
 
@@ -73,6 +74,20 @@ crossings: netlist
 	signoff sim records/recorded.toml bias vcshift limiter mrc multiplier stability startup --corner $(CROSSINGS) --out build/records/crossings-blocks
 	signoff sim records/recorded.toml lock --corner $(CROSSINGS) --at fref=3000,10000 --samples 0 --out build/records/crossings-lock
 	signoff sim records/recorded.toml startup --corner tt,ss_hot,ss_cold,ff_cold --at tramp=1e-3 --out build/records/startup-slow
+
+# the Verilog-A model from the model bench's fit at each corner: lock at 3 to
+# 10 kHz, the locked slave's spectrum, and pull-in from both integrator rails
+model-fits: netlist model
+	@for corner in $(CORNERS); do signoff sim signoff/timbel.toml model --corner $$corner --out build/records/model-$$corner || exit 1; done
+
+model-sweep: model-fits
+	tclsh scripts/model_records.tcl sweep $(CORNERS)
+
+model-spectrum: model-fits
+	tclsh scripts/model_records.tcl spectrum $(CORNERS)
+
+model-pullin: model-fits
+	tclsh scripts/model_records.tcl pullin $(CORNERS)
 
 # the lock bench on the drawn slave, 3, 5 and 10 kHz at every corner
 extracted: netlist layout

@@ -7,6 +7,7 @@ set scripts [file dirname [file normalize [info script]]]
 set root [file dirname $scripts]
 source [file join $scripts bandpass.tcl]
 source [file join $scripts model_fit.tcl]
+source [file join $scripts model_run.tcl]
 
 # points across the vc window, ends included
 set points 7
@@ -18,35 +19,12 @@ proc fail {message} {
     exit 1
 }
 
-# Runs one deck of benches/model in the run folder and returns its
-# "name = number" lines as a dict. Any ngspice error fails the bench.
 proc simulate {deck args} {
-    global root folder
-    set log [file join $folder [file rootname $deck].log]
-    set command [list ngspice -b [file join $root benches model $deck]]
-    if {[catch {exec {*}$command >& $log} message]} {
-        fail "$deck: ngspice stopped ($message), see $log"
+    global folder
+    if {[catch {model_run::simulate $folder $deck {} $args} result]} {
+        fail $result
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|error:|aborted|interrupted|timestep too small|singular matrix|no such (vector|command)|not a valid|undefined parameter|unable to open|too (few|many) parameters|failed!} $line]} {
-            fail "$deck: \"[string trim $line]\", see $log"
-        }
-    }
-    set values {}
-    foreach {- name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $text] {
-        if {[bandpass::is_number $value]} {
-            dict set values $name [expr {double($value)}]
-        }
-    }
-    foreach name $args {
-        if {![dict exists $values $name]} {
-            fail "$deck printed no $name, see $log"
-        }
-    }
-    return $values
+    return $result
 }
 
 proc columns {file count} {
@@ -190,7 +168,9 @@ for {set k 0} {$k < $points} {incr k} {
 }
 
 # the model locks at one reference, from the middle of the window
-set lock [simulate lock.sp vc_lock_v lock_ms vc_pp_pct]
+if {[catch {model_run::simulate $folder lock.sp [list fref $lock_fref] {vc_lock_v lock_ms vc_pp_pct}} lock]} {
+    fail $lock
+}
 if {[catch {bandpass::measure_file [file join $folder held.txt]} result]} {
     fail "model lock: $result"
 }

@@ -80,7 +80,8 @@ while k < nper
 end
 let lock_ms = 1e3*last*period
 echo "lock_ms = $&lock_ms"
-let tail = floor(nper/4)
+* settled over the last 5 ms
+let tail = floor(5m/period)
 let vcwindow = vcavg[nper-tail,nper-1]
 let vc_pp_pct = 100*(vecmax(vcwindow) - vecmin(vcwindow))/vc_lock_v
 echo "vc_pp_pct = $&vc_pp_pct"
