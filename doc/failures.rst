@@ -121,3 +121,13 @@ A limiter with two resistor-loaded stages
 -----------------------------------------
 
 A second attempt at the drive far from lock put two resistor-loaded gain stages ahead of the output pair: a 400/20 pair in ten fingers with a 10 uA tail into 100 kOhm loads 2 um wide, then an 80/4 pair with a 5 uA tail into 100 kOhm, with level-shift resistors of 30 and 60 kOhm so that each next pair stays in saturation, and 6/4 fold mirrors because the 2/4 ones left the output pair in triode at -40 C. Its offset sigma was 0.208 mV over seeds 1 to 30 at tt, so the 3-sigma offset of 0.62 mV met a third of 2 mV, but with that offset at its input it reached only 58% (ss_hot) to 89% (ss_cold) of full swing at 2 mV, with 245 to 276 ns of delay (limiter bench at the four corners). In the pull-in bench six of the eight runs at 8 kHz then stopped with "timestep too small" at ``ibias``, at tt during a switch of the limiter's stages, while the first cut's limiter ran the same deck at tt to its end. Variants with more gain met the drive target and stopped the cold start-up (a 10/1 output pair at 88 us at ss_cold, a third stage at 1.78 ms). The design keeps the first cut's limiter with its leaks, and the drive far from lock stays open.
+
+Model equations that OpenVAF compiled wrongly
+---------------------------------------------
+
+The first Verilog-A biquad wrote each summing node's current as one sum, with terms such as ``c2*ddt(V(s2) - V(o1))``. OpenVAF compiled it without a warning, but the model's output at tt, ``vc`` 0.3 V and 7.6 kHz came out 58 dB below the 0.93 that a direct solution of the same equations gives (design runs). With the capacitor written as a branch of its own, ``I(s2, o1) <+ c2*ddt(V(s2, o1))``, the model gave the direct solution exactly. Every ``ddt()`` in the model now takes one branch's voltage.
+
+Unsettled operating points in the model bench
+---------------------------------------------
+
+The model bench's AC sweeps of the transistor biquad first took their operating points from Newton iteration with ngspice's own fallbacks. At ff_cold three of the seven points failed gmin and source stepping and fell to the short default pseudo-transient, which stopped before the bias replicas had settled, and their f0 read up to 17% low, so ``f0_err_pct`` read 19.9% (model bench at ff_cold). Where gmin stepping fails, the deck now takes the 5 ms pseudo-transient with the supplies ramped over 1 ms that the bpf configuration uses, and it skips source stepping, which failed at every such point and cost seconds each. The same corner then read 0.77%.

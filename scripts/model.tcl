@@ -145,9 +145,9 @@ close $channel
 # the slave's f0 across the window, transistors and model
 set transistors [simulate bpf.sp]
 simulate f0.sp
-set worst_error 0.0
-set worst_vc 0.0
 set rows {}
+set references {}
+set values {}
 for {set k 0} {$k < $points} {incr k} {
     if {![dict exists $transistors vc_$k]} {
         fail "bpf.sp printed no vc_$k"
@@ -159,13 +159,12 @@ for {set k 0} {$k < $points} {incr k} {
     } message]} {
         fail "point $k at vc $vc V: $message"
     }
-    set error [expr {100.0 * ($f0_model - $f0_transistors) / $f0_transistors}]
-    lappend rows $k $vc $f0_transistors $f0_model $error
-    if {abs($error) >= abs($worst_error)} {
-        set worst_error $error
-        set worst_vc $vc
-    }
+    lappend rows $k $vc $f0_transistors $f0_model
+    lappend references $f0_transistors
+    lappend values $f0_model
 }
+lassign [model_fit::worst $references $values] worst_error worst_point
+set worst_vc [dict get $transistors vc_$worst_point]
 
 # the model locks at one reference, from the middle of the window
 if {[catch {model_run::simulate $folder lock.sp [list fref $lock_fref] {vc_lock_v lock_ms vc_pp_pct}} lock]} {
@@ -186,7 +185,7 @@ puts [format "clamp_fit_rms = %.4f" $clamp_rms]
 puts [format "mrc_fit_worst_pct = %.4f" [expr {100.0 * $worst}]]
 puts [format "window_low_v = %.4f" $window_low]
 puts [format "window_high_v = %.4f" $window_high]
-foreach {k vc f0_transistors f0_model error} $rows {
+foreach {k vc f0_transistors f0_model} $rows {
     puts [format "vc_%d = %.4f" $k $vc]
     puts [format "f0_transistors_%d_hz = %.2f" $k $f0_transistors]
     puts [format "f0_model_%d_hz = %.2f" $k $f0_model]

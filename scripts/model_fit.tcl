@@ -182,3 +182,26 @@ proc model_fit::limiter {xs steers} {
     set rms [expr {sqrt([limiter_error $xs $steers $scale] / [llength $xs])}]
     return [list $scale $rms]
 }
+
+# Largest difference of value from reference in percent of the reference, as
+# {percent index}, the percent signed
+proc model_fit::worst {references values} {
+    if {[llength $references] == 0 || [llength $references] != [llength $values]} {
+        error "[llength $references] references against [llength $values] values"
+    }
+    set worst 0.0
+    set where -1
+    set index 0
+    foreach reference $references value $values {
+        if {$reference <= 0} {
+            error "reference $reference at point $index is not positive"
+        }
+        set error [expr {100.0 * ($value - $reference) / $reference}]
+        if {$where < 0 || abs($error) > abs($worst)} {
+            set worst $error
+            set where $index
+        }
+        incr index
+    }
+    return [list $worst $where]
+}

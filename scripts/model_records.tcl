@@ -67,15 +67,15 @@ proc pullin {corner} {
     return $rows
 }
 
-# Harmonics and the largest other line of the locked slave's output, from a
-# rectangular window over a whole number of periods, so that each harmonic
-# lies on one bin
+# Harmonics and the largest other line of the locked slave's output, after
+# 40 ms of settling from the middle of the window, from a rectangular window
+# over a whole number of periods, so that each harmonic lies on one bin
 proc spectrum {corner} {
     set periods 256
     set rows {}
     foreach fref {3000 5000 10000} {
         set folder [run_folder spectrum $corner $fref]
-        set values [model_run::simulate $folder spectrum.sp [list fref $fref periods $periods] {vc_ripple_pct}]
+        set values [model_run::simulate $folder spectrum.sp [list fref $fref periods $periods tsettle 40m] {vc_ripple_pct}]
         set channel [open [file join $folder spectrum.txt] r]
         set magnitudes [lmap line [split [string trim [read $channel]] "\n"] {lindex $line 1}]
         close $channel

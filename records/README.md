@@ -56,3 +56,71 @@ The lock bench with every `bpf` of the bench extracted from the drawn slave, at 
 ## Crossings (`make crossings`)
 
 The block benches at the crossings of the specification's ranges (ss at -40 C and 3.6 V, ff at 85 C and 3.0 V, ff with wcs passives at -40 C and 3.6 V, ss with bcs passives at 85 C and 3.0 V), the lock bench at 3 and 10 kHz there, and the start-up bench with a 1 ms supply ramp at the four corners. These runs have not been made yet.
+
+## Verilog-A model (`make model-sweep`, `make model-spectrum`, `make model-pullin`)
+
+These runs use the Verilog-A model of filter and loop (model/timbel.va), not transistors. Each target first runs the model bench at the four corners (`make model-fits`), which fits the model's parameters to the block simulations at that corner and leaves them in build/records/model-CORNER. The model's loop then runs alone in ngspice, and its slave is held at the locked `vc` for the AC sweep that gives f0. The figures below are from one run of the three targets, and the text files that they wrote are records/model_sweep.txt, records/model_spectrum.txt and records/model_pullin.txt.
+
+The fits of that run gave the following agreement of the model's slave f0 with the transistor biquad's over the `vc` window (row model_f0, at most 3%).
+
+| Corner | vc window (V) | Worst f0 difference (%) | At vc (V) |
+|---|---|---|---|
+| tt | 0.073 to 0.724 | 0.82 | 0.724 |
+| ss_hot | 0.079 to 0.776 | 0.83 | 0.776 |
+| ss_cold | 0.086 to 0.755 | 0.23 | 0.255 |
+| ff_cold | 0.071 to 0.667 | 0.77 | 0.667 |
+
+### Tuning range (`make model-sweep`)
+
+The model locks from the middle of the window (integrator output at zero) to a 300 mV reference at 3 to 10 kHz in 1 kHz steps, each run 20 ms long. The f0 error is that of the held model slave at the locked `vc`, the settling is the peak-to-peak of the period-averaged `vc` over the last 5 ms, and the lock time is the end of the last period outside 1% of the final `vc`. A lock time of zero means that the start was already within 1%.
+
+| Corner | 3 kHz | 4 kHz | 5 kHz | 6 kHz | 7 kHz | 8 kHz | 9 kHz | 10 kHz |
+|---|---|---|---|---|---|---|---|---|
+| tt, f0 error (%) | 0.036 | -0.008 | -0.003 | 0.011 | 0.019 | 0.024 | 0.032 | 0.039 |
+| tt, lock (ms) | 10.7 | 7.3 | 5.2 | 4.0 | 3.0 | 2.3 | 1.6 | 0 |
+| ss_hot, f0 error (%) | 4.085 | 0.199 | 0.029 | 0.032 | 0.039 | 0.048 | 0.056 | 0.065 |
+| ss_hot, lock (ms) | 10.7 | 7.3 | 5.2 | 3.7 | 2.4 | 0 | 2.6 | 3.8 |
+| ss_cold, f0 error (%) | -0.008 | -0.013 | -0.017 | -0.007 | 0.022 | 0.036 | 0.043 | 0.038 |
+| ss_cold, lock (ms) | 11.7 | 7.8 | 5.8 | 4.7 | 3.7 | 3.0 | 2.3 | 1.8 |
+| ff_cold, f0 error (%) | -0.018 | -0.027 | -0.031 | -0.024 | -0.008 | -0.007 | 0.005 | 0.009 |
+| ff_cold, lock (ms) | 11.7 | 7.0 | 5.2 | 4.2 | 3.3 | 2.6 | 2.2 | 1.8 |
+
+Every run settled to within 0.036% over its last 5 ms. The model misses 2% at one point, 3 kHz at ss_hot, where it locks 4.1% high at `vc` of 0.169 V. There the integrator's output stands about 1 V below its middle, and the clamps' fitted leak at 85 C takes a share of the detector's few nanoamps, so the loop rests with a standing phase error. With the clamps' conductance set to nothing on the same fit, the model locks there within 0.01% (a design run), so in the model the leak accounts for the whole error. The transistor lock bench shows the same failure at the same point (7.1%, see Static lock error at 3 kHz and 85 C in the design failures).
+
+### Spectrum of the locked slave (`make model-spectrum`)
+
+The model locks from the middle of the window for 40 ms while a 300 mV tone at the reference passes the slave, and the slave's differential output is then taken over 256 periods at 256 points a period, so that every harmonic falls on one bin of a rectangular window. The model's slave is linear, so its harmonics come only from the `vc` ripple at twice the reference, which modulates the MRC conductances. The transistors' own distortion is not in these figures (the lock bench gives -52.7 to -57.0 dBc of THD on transistors).
+
+| Corner | fref (kHz) | vc ripple (% pp) | THD (dBc) | HD3 (dBc) | HD5 (dBc) | Largest other line (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 3 | 1.12 | -59.4 | -59.4 | -81.2 | -63.5 at 3012 Hz |
+| tt | 5 | 0.78 | -62.5 | -62.6 | -84.6 | below -150 |
+| tt | 10 | 0.40 | -68.8 | -68.8 | -91.1 | below -150 |
+| ss_hot | 3 | 0.81 | -61.7 | -61.7 | -83.9 | -63.6 at 3012 Hz |
+| ss_hot | 5 | 0.57 | -65.4 | -65.4 | -87.5 | below -150 |
+| ss_hot | 10 | 0.23 | -73.6 | -73.6 | -95.9 | below -150 |
+| ss_cold | 3 | 0.70 | -63.5 | -63.6 | -85.1 | -63.5 at 3012 Hz |
+| ss_cold | 5 | 0.91 | -61.3 | -61.3 | -83.3 | below -150 |
+| ss_cold | 10 | 0.47 | -67.4 | -67.4 | -89.6 | below -150 |
+| ff_cold | 3 | 0.56 | -65.5 | -65.6 | -87.0 | -64.1 at 3012 Hz |
+| ff_cold | 5 | 1.14 | -59.3 | -59.3 | -81.3 | below -150 |
+| ff_cold | 10 | 0.60 | -65.2 | -65.2 | -87.4 | below -150 |
+
+The even harmonics lie below -109 dBc. At 3 kHz the largest other line lies one bin (11.7 Hz) above the reference, 63 to 64 dB down at every corner, which a slow movement of the loop during the 85 ms window would give. Its cause is not established. The model's `vcshift` maps the integrator's output to `vc` without the filter that the transistor block has ahead of its `gtune` driver, so its ripple reads somewhat higher than the circuit's would.
+
+### Pull-in from either rail (`make model-pullin`)
+
+The model's integrator starts at 1.5 V of differential output below or above its middle, as in the transistor pull-in bench, and the loop pulls in to 8 kHz over 20 ms.
+
+| Corner | Rail | vc at start (V) | vc final (V) | Lock (ms) | Settled over the last 5 ms (%) | f0 error (%) |
+|---|---|---|---|---|---|---|
+| tt | low | 0.074 | 0.317 | 18.0 | 29.5 | 0.028 |
+| tt | high | 0.718 | 0.317 | 7.1 | 0.001 | 0.022 |
+| ss_hot | low | 0.093 | 0.444 | 11.9 | 0.006 | 0.047 |
+| ss_hot | high | 0.720 | 0.444 | 6.3 | 0.000 | 0.051 |
+| ss_cold | low | 0.087 | 0.277 | 15.8 | 5.85 | 0.026 |
+| ss_cold | high | 0.744 | 0.277 | 7.6 | 0.001 | 0.036 |
+| ff_cold | low | 0.071 | 0.216 | 17.5 | 37.5 | -0.008 |
+| ff_cold | high | 0.666 | 0.216 | 7.5 | 0.001 | -0.003 |
+
+From the high rail the model locks in 6.3 to 7.6 ms at every corner. From the low rail it is still pulling in during the last 5 ms at tt, ss_cold and ff_cold, and locks only at ss_hot. Far below lock the master's output is a few millivolts, a fraction of the limiter's fitted input scale of 8 to 14 mV, so the detector's gain collapses, which is the failure that the transistor pull-in bench shows (design review case C2). The model reproduces it with the limiter as a tanh of the fitted scale.
