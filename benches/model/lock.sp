@@ -4,7 +4,7 @@ TIMBEL model lock: master, all-pass and loop lock to the reference, then a held 
 
 .param fref=5000 ampl=0.15
 * integrator differential output at the start, and the run's length
-.param vstart=0 tstop=10m
+.param vstart=0 tstop=15m
 .csparam fref={fref}
 .csparam tstop={tstop}
 
