@@ -8,8 +8,9 @@
 // common mode is not modelled. Every ddt() takes one branch's voltage, since
 // OpenVAF compiled a ddt() of a sum of node voltages into wrong equations.
 
-// MRC unit: signal conductance g = gt - gf and the sum gt + gf of its tuned
-// and fixed device pairs, both against vc = V(gf) - V(gtune)
+// MRC unit: signal conductance g = g_tuned - g_fixed and the sum
+// g_tuned + g_fixed of its tuned and fixed device pairs, both against
+// vc = V(gf) - V(gtune)
 `define MRC_PARAMETERS \
     parameter real mrc_g1 = 6.7e-7; \
     parameter real mrc_g2 = -6.5e-8; \
@@ -35,8 +36,8 @@
 // TQE bandpass biquad. RIN, R1 and C1 round the first op-amp, C2 into the
 // second with R3 and C3 round it, and R2 from the output back to the first
 // summing node. Each unit loads the summing node it feeds with the part of
-// its device conductance that carries no signal, gt + gf - g = 2 gf, and
-// with its channel capacitance.
+// its device conductance that carries no signal, 2 g_fixed, and with its
+// channel capacitance.
 module timbel_bpf(inp, inn, outp, outn, gtune, gf, vcm);
     inout inp, inn, outp, outn, gtune, gf, vcm;
     electrical inp, inn, outp, outn, gtune, gf, vcm;
@@ -150,9 +151,10 @@ module timbel_multiplier(ap, an, xp, xn, gtune, gf);
 endmodule
 
 // Integrator: op-amp with a capacitor from each output to the summing node
-// across, and the clamps in parallel with the capacitors. The outputs have
-// 1 kOhm so that an initial condition can set the capacitors' charge, and
-// 1 uS holds the summing nodes' common mode, which no other model sets.
+// across, and in parallel with them the clamps that the vcshift block holds.
+// The outputs have 1 kOhm so that an initial condition can set the
+// capacitors' charge, and 1 uS holds the summing nodes' common mode, which
+// no other model sets.
 module timbel_integrator(sump, sumn, outp, outn, vcm);
     inout sump, sumn, outp, outn, vcm;
     electrical sump, sumn, outp, outn, vcm;

@@ -132,6 +132,17 @@ foreach name {mrc_g1 mrc_g2 mrc_g3 mrc_sum0 mrc_sum1} value [list $g1 $g2 $g3 $s
     dict set parameters $name $value
 }
 
+# A fit this far from its curve has failed, whatever its solver said.
+foreach {what error bound} [list \
+    "MRC conductance, worst share" $worst 0.02 \
+    "vc window, rms volts" $window_rms 0.01 \
+    "limiter, rms of the steering" $limiter_rms 0.15 \
+    "clamp, rms of the log current" $clamp_rms 0.5] {
+    if {$error > $bound} {
+        fail "$what $error, above $bound"
+    }
+}
+
 # parameters for the model's decks
 set channel [open [file join $folder parameters.spice] w]
 puts $channel "* Model parameters fitted at corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : {}}]"
