@@ -18,7 +18,7 @@ vhold intp intn 0
 eintn intn cm intp cm -1
 rsump sump cm 10meg
 rsumn sumn cm 10meg
-xshift intp intn sump sumn gtune ivc gfbuf gf i6 vdd 0 vcshift
+xshift intp intn sump sumn gtune ivc gfbuf gf well i6 vdd 0 vcshift
 * the limiter's load on ivc, its two 104 kOhm at balance
 rivc gfbuf ivc 52k
 

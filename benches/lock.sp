@@ -7,27 +7,34 @@ TIMBEL lock: the whole IP locks to the reference, then a held slave copy gives A
 .param fref=5000
 .param period={1/fref}
 .param tsettle=1.5m
-.param tstop={tsettle + 5m}
+* power-up with the control voltage preset, then its release
+.param tpreset=0.3m trelease=50u
+.param tstop={tpreset + trelease + tsettle + 5m}
 .param ampl=0.15
 * held 1 powers the held copy alone, held 0 runs the IP with the copy off
 .param held=1
 * integrator differential outputs of the running IP at the start and of the held copy
-.param vstart=0 vheld=0
+.param vcstart=0.3 vheld=0
 * tones of the running IP
 .param drive={held > 0.5 ? 0 : ampl}
 * small-signal drive of the held copy, at its input or on its supply
 .param signal=1 ripple=0
+* The rows of supply rejection and noise are set at 3 and 10 kHz only.
+.param extras={abs(fref - 5000) > 1 ? 1 : 0}
+.csparam extras={extras}
 .csparam fref={fref}
 .csparam period={period}
 .csparam tstop={tstop}
+.csparam tfree={tpreset + trelease}
 .csparam vddval={vdd}
 * The held copy's operating point misses Newton iteration and comes from
 * ngspice's pseudo-transient, run for 5 ms with the supplies ramped over 1 ms
 * so that the bias replicas settle. Each analysis of the held copy follows a
-* reset, because a second operating point from an old state did not converge.
+* reset, because a second operating point from an old state did not converge,
+* and the pseudo-transient is set again after each reset, which clears it.
 
 * supplies, each circuit is dead while the other runs
-vdd vdd 0 {held > 0.5 ? 0 : vdd}
+vdd vdd 0 dc 0 pwl(0 0 20u {held > 0.5 ? 0 : vdd})
 vhdd hvdd 0 dc {held > 0.5 ? vdd : 0} ac {ripple}
 ibias vdd ibias {held > 0.5 ? 0 : 5u}
 rbias vdd ibias 20meg
@@ -51,15 +58,19 @@ xip inp inn outp outn refp refn vcm ibias vdd 0 timbel
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-* The summing nodes are set with the outputs so that the integrator starts in
-* its linear range. With the outputs alone the ss_cold runs began with a kick.
-.ic v(xip.xpd.intp)={0.7212*vdd + vstart/2} v(xip.xpd.intn)={0.7212*vdd - vstart/2}
-+ v(xip.xpd.sump)={0.7212*vdd} v(xip.xpd.sumn)={0.7212*vdd}
+* Integrator preset. From the supply's ramp until tpreset a bench current into
+* the summing nodes closes a loop on the IP's own control voltage and holds it
+* at vcstart, then it fades out over trelease. The lock transient so starts
+* from power-up with no operating point of the IP, which failed on most
+* mismatch samples, and from a consistent state of its integrator.
+vpreset preset 0 dc 0 pwl(0 1 {tpreset} 1 {tpreset + trelease} 0)
+bpresetn 0 xip.xpd.sumn i = 5u*v(preset)*(v(xip.gf) - v(xip.gtune) - {vcstart})
+bpresetp 0 xip.xpd.sump i = -5u*v(preset)*(v(xip.gf) - v(xip.gtune) - {vcstart})
 
 * held slave copy with its own bias, vcm, gf replica and control-voltage shifter
 xhbias hibias hib1 hib2 hib3 hib4 hib5 hib6 hib7 hib8 hvcm hgf hwell hvdd 0 bias
 xhslave hinp hinn houtp houtn hgtune hgf hvcm hwell hib1 hib2 hvdd 0 bpf
-xhshift hintp hintn hvcm hvcm hgtune hivc hgfbuf hgf hib3 hvdd 0 vcshift
+xhshift hintp hintn hvcm hvcm hgtune hivc hgfbuf hgf hwell hib3 hvdd 0 vcshift
 * the limiter's load on ivc, its two 104 kOhm at balance
 rhivc hgfbuf hivc 52k
 ehcm hcm 0 hvcm 0 1
@@ -71,6 +82,11 @@ rhinp hsp hinp 10k
 rhinn hsn hinn 10k
 chloadp houtp 0 5p
 chloadn houtn 0 5p
+
+* The product of the held copy's vc and an AC carrier of zero DC value
+* carries the operating point's vc into the AC data.
+vcarrier carrier 0 dc 0 ac 1
+bprobe hvcprobe 0 v = (v(hgf) - v(hgtune))*v(carrier)
 
 * Starting guesses for the held copy's bias levels, whose operating point
 * otherwise fell now and then to ngspice's pseudo-transient fallback and
@@ -94,6 +110,7 @@ let detune = (imag(h)/real(h))/5
 let ratio = (detune + sqrt(detune*detune + 4))/2
 set ratio0 = $&ratio
 reset
+optran 1 0 0 10u 5m 1m
 dc vhold -1.5 1.5 0.02
 set curveplot = $curplot
 let hvc = v(hgf) - v(hgtune)
@@ -114,6 +131,7 @@ set vc1 = $&vc_guess
 meas dc vd_guess when hvc=$vc1
 alterparam vheld = $&vd_guess
 reset
+optran 1 0 0 10u 5m 1m
 ac lin 1 $freference $freference
 let h = v(houtp) - v(houtn)
 let detune = (imag(h)/real(h))/5
@@ -131,15 +149,10 @@ end
 set vcstart = $&vc_guess
 echo "vc_start_v = $vcstart"
 setplot $curveplot
-meas dc vd_start when hvc=$vcstart
-alterparam vstart = $&vd_start
+alterparam vcstart = $vcstart
 alterparam vheld = 0
 alterparam held = 0
 reset
-
-* The IP's own operating point keeps the short default fallback, which holds
-* the integrator at its .ic values.
-optran 1 1 1 100n 10u 0
 
 * lock transient
 save v(xip.gf) v(xip.gtune) v(outp) v(outn) i(vdd)
@@ -147,7 +160,7 @@ save v(xip.gf) v(xip.gtune) v(outp) v(outn) i(vdd)
 setplot const
 let tend = 0
 let tmax = period/100
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 let tend = time[length(time) - 1]
 if tend < 0.999*tstop
   echo "transient ended at $&tend s before its stop time"
@@ -156,12 +169,12 @@ end
 
 * control voltage averaged over each reference period
 let vcnode = v(xip.gf) - v(xip.gtune)
-let nper = floor(tstop/period)
+let nper = floor((tstop - tfree)/period)
 let k = nper - 1
 let vcavg = vector(nper)
 while k >= 0
-  let t1 = k*period
-  let t2 = (k+1)*period
+  let t1 = tfree + k*period
+  let t2 = t1 + period
   meas tran vcp avg vcnode from=$&t1 to=$&t2
   let vcavg[k] = vcp
   let k = k - 1
@@ -217,66 +230,90 @@ set vctarget = $&vclock
 set tranplot = $curplot
 
 * hold the copy at the locked control voltage, found on the curve of the search
-optran 1 0 0 10u 5m 1m
 setplot $curveplot
 destroy $tranplot
 meas dc vdheld when hvc=$vctarget
 alterparam vheld = $&vdheld
 alterparam held = 1
 reset
+optran 1 0 0 10u 5m 1m
 save all
-op
-let vc_held_v = v(hgf) - v(hgtune)
-let vc_held_err_mv = 1e3*(vc_held_v - $vctarget)
-echo "vc_held_v = $&vc_held_v"
-echo "vc_held_err_mv = $&vc_held_err_mv"
-set heldgood = 0
-if abs(vc_held_err_mv) < 1
-  set heldgood = 1
-end
-
-* A held copy away from the running IP's control voltage would measure another
-* filter, so its AC data, supply rejection and noise follow only when the two
-* agree within 1 mV.
-reset
 let fstart = $freference/10
 let fstop = $freference*10
 ac dec 200 $&fstart $&fstop
 let h = v(houtp) - v(houtn)
-if $heldgood > 0
+let vc_held_v = real(v(hvcprobe)[0])
+let vc_held_err_mv = 1e3*(vc_held_v - $vctarget)
+echo "vc_held_v = $&vc_held_v"
+echo "vc_held_err_mv = $&vc_held_err_mv"
+
+* A held copy away from the running IP's control voltage would measure another
+* filter, so its AC data, supply rejection and noise follow only when the two
+* agree within 1 mV.
+if abs(vc_held_err_mv) < 1
   wrdata held_ac.txt h
 else
   echo "held copy at another control voltage than the running IP"
   quit 0
 end
+if extras < 0.5
+  quit 0
+end
 
-* supply rejection, every supply path of the copy
-alterparam signal = 0
-alterparam ripple = 1
+* Supply rejection and output noise from one noise analysis, whose input is
+* the copy's supply. Its gain from that input is the supply's path to the
+* differential output, through every supply path of the copy.
 reset
-ac dec 50 100 100k
-let psr = db(v(houtp) - v(houtn))
-let psrr_db = -vecmax(psr)
-echo "psrr_db = $&psrr_db"
-meas ac psr10k find psr at=10k
-let psrr10k_db = -psr10k
-echo "psrr10k_db = $&psrr10k_db"
-
-* output noise from f0/2 to 2 f0
-alterparam signal = 1
-alterparam ripple = 0
-reset
-let flow = $freference/2
-let fhigh = $freference*2
-noise v(houtp,houtn) vhinp lin 400 $&flow $&fhigh
-* ngspice's own onoise_total reads NaN here while every point of the spectrum
-* is finite, so the total is summed from the spectrum by the trapezoid rule.
+optran 1 0 0 10u 5m 1m
+noise v(houtp,houtn) vhdd dec 100 100 100k
 * The spectrum is the plot before the totals.
 setplot previous
+let psr = db(onoise_spectrum/inoise_spectrum)
+let psrr_db = -vecmax(psr)
+echo "psrr_db = $&psrr_db"
+let points = length(frequency)
+let k = 0
+let psrr10k_db = 0
+while k < points - 1
+  if frequency[k] <= 10k
+    if frequency[k+1] > 10k
+      let w = (10k - frequency[k])/(frequency[k+1] - frequency[k])
+      let psrr10k_db = -(psr[k] + w*(psr[k+1] - psr[k]))
+    end
+  end
+  let k = k + 1
+end
+echo "psrr10k_db = $&psrr10k_db"
+
+* Output noise from f0/2 to 2 f0, summed from the spectrum by the trapezoid
+* rule, with the band's edges interpolated. ngspice's own onoise_total reads
+* NaN here while every point of the spectrum is finite.
+let flow = $freference/2
+let fhigh = $freference*2
 let density = onoise_spectrum*onoise_spectrum
-let points = length(density)
-let step = frequency[1] - frequency[0]
-let noise_power = step*(mean(density)*points - (density[0] + density[points-1])/2)
+let noise_power = 0
+let k = 0
+while k < points - 1
+  let f1 = frequency[k]
+  let f2 = frequency[k+1]
+  if f2 > flow
+    if f1 < fhigh
+      let d1 = density[k]
+      let d2 = density[k+1]
+      let slope = (d2 - d1)/(f2 - f1)
+      if f1 < flow
+        let d1 = d1 + slope*(flow - f1)
+        let f1 = flow
+      end
+      if f2 > fhigh
+        let d2 = d1 + slope*(fhigh - f1)
+        let f2 = fhigh
+      end
+      let noise_power = noise_power + (d1 + d2)*(f2 - f1)/2
+    end
+  end
+  let k = k + 1
+end
 let noise_uv = 1e6*sqrt(noise_power)
 echo "noise_uv = $&noise_uv"
 let dr_db = 20*log10(0.212/sqrt(noise_power))

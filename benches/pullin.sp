@@ -86,6 +86,16 @@ let vcwindow = vcavg[first,nper-1]
 let vc_pp_pct = 100*(vecmax(vcwindow) - vecmin(vcwindow))/vcfinal
 echo "vc_pp_pct = $&vc_pp_pct"
 
+* period averages for the datasheet's pull-in curve
+let average_ms = 1e3*(vector(nper) + 0.5)*period
+set tranplot = $curplot
+setplot new
+let time_ms = $tranplot.average_ms
+let vc_v = $tranplot.vcavg
+setscale time_ms
+wrdata pullin_vc.txt vc_v
+setplot $tranplot
+
 * A lock inside the last 5 ms has no settled window behind it to show that
 * the final value is final, so no lock time is printed and the row fails.
 if last < first

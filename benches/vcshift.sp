@@ -16,7 +16,7 @@ vdiff intp intn 0
 eintn intn cm intp cm -1
 rsump sump cm 10meg
 rsumn sumn cm 10meg
-x1 intp intn sump sumn gtune ivc gfbuf gf ib3 vdd 0 vcshift
+x1 intp intn sump sumn gtune ivc gfbuf gf well ib3 vdd 0 vcshift
 
 * loads, the gates of the filters and the limiter at balance
 cgtune gtune 0 100p
@@ -46,6 +46,8 @@ echo "gtune_zout_peak_ohm = $&gtune_zout_peak_ohm"
 
 dc vdiff -2 2 0.01
 let vc = v(gf) - v(gtune)
+* the window curve for the datasheet
+wrdata window.txt vc
 meas dc vc_low_v find vc at=-2
 meas dc vc_high_v find vc at=2
 meas dc vc_mid_v find vc at=0

@@ -121,7 +121,7 @@ The first cut was read as a review reads a design, from its netlists, benches, r
    * - C3
      - ``gtune`` was held by 200 pF through 104 kOhm against the charge the tuned gates inject at twice the signal frequency (2% ripple on ``vc``, THD -47.0 dBc at tt 3 kHz), ``gf`` hung on a 10 uA follower, and cold runs stopped at ``ibias``.
      - blocks thd and the cold rows
-     - Two-stage class-A buffers drive ``gf`` (in ``bias``) and ``gtune`` (in ``vcshift``, behind 104 kOhm and 300 pF to ``gfbuf``), with 0.12 to 0.30 kOhm at 6 kHz. The limiter's mirrors keep a leak current at -40 C.
+     - Two-stage class-A buffers drive ``gf`` (in ``bias``) and ``gtune`` (in ``vcshift``, behind 104 kOhm and 30 pF to ``gfbuf``), with 0.12 to 0.30 kOhm at 6 kHz. The limiter's mirrors keep a leak current at -40 C.
      - The injection bench at every corner (0.075 mV on ``gtune`` and -52.3 dBc at tt 5 kHz, Recorded runs); row thd at every corner; lock and pull-in runs at ss_cold and ff_cold.
    * - C4
      - The held copy settled at another state than its sweep found at ss_cold, and the lock bench's ``.ic`` kicked the integrator to the rail.

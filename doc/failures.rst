@@ -85,7 +85,7 @@ With the MRC wells at vdd the units' threshold carried about 0.28 V of body effe
 Passive hold on ``gtune``
 -------------------------
 
-104 kOhm with 200 pF left 8.5 mV of injected ripple on ``gtune`` at tt and 5 kHz. Two-stage class-A drivers now hold ``gf`` and ``gtune``, behind a 104 kOhm and 300 pF filter to ``gfbuf``. The injection bench gives 0.075 mV and -52.3 dBc, the same THD as an ideal ``gtune`` gives in a design run on a copy of that bench's deck.
+104 kOhm with 200 pF left 8.5 mV of injected ripple on ``gtune`` at tt and 5 kHz. Two-stage class-A drivers now hold ``gf`` and ``gtune``, behind a 104 kOhm and 30 pF filter to ``gfbuf``, whose corner is near 50 kHz. The injection bench gives 0.075 mV and -52.3 dBc, the same THD as an ideal ``gtune`` gives in a design run on a copy of that bench's deck.
 
 Limiter mirrors cut off at cold
 -------------------------------

@@ -13,5 +13,5 @@ xcp intp sumn cap_cmim w=187.6u l=187.6u
 xcn intn sump cap_cmim w=187.6u l=187.6u
 
 * control voltage, clamps across the integrator capacitors
-xv intp intn sump sumn gtune ivc gfbuf gf ib3 vdd vss vcshift
+xv intp intn sump sumn gtune ivc gfbuf gf well ib3 vdd vss vcshift
 .ends pd

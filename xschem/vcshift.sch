@@ -299,8 +299,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17
 C {devices/lab_pin.sym} 1120 680 0 1 {name=l_MK1_d lab=sumn}
 C {devices/lab_pin.sym} 1080 650 0 0 {name=l_MK1_g lab=sumn}
 C {devices/lab_pin.sym} 1120 620 0 1 {name=l_MK1_s lab=inp}
-C {devices/lab_pin.sym} 1120 650 0 1 {name=l_MK1_b lab=inp}
-T {clamps across the integrator capacitors; L 100 um keeps their leak under 0.05 nA at the 3 kHz lock point at 85 C} 1040 695 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 650 0 1 {name=l_MK1_b lab=well}
+T {clamps across the integrator capacitors, wells on the MRC well level so that no junction opens past 0.35 V at the clamp} 1040 695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 650 0 0 {name=MK2
 l=100u
 w=0.5u
@@ -313,7 +313,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17
 C {devices/lab_pin.sym} 1320 680 0 1 {name=l_MK2_d lab=inp}
 C {devices/lab_pin.sym} 1280 650 0 0 {name=l_MK2_g lab=inp}
 C {devices/lab_pin.sym} 1320 620 0 1 {name=l_MK2_s lab=sumn}
-C {devices/lab_pin.sym} 1320 650 0 1 {name=l_MK2_b lab=sumn}
+C {devices/lab_pin.sym} 1320 650 0 1 {name=l_MK2_b lab=well}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 650 0 0 {name=MK3
 l=100u
 w=0.5u
@@ -326,7 +326,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l_MK3_d lab=sump}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l_MK3_g lab=sump}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l_MK3_s lab=inn}
-C {devices/lab_pin.sym} 1520 650 0 1 {name=l_MK3_b lab=inn}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l_MK3_b lab=well}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 650 0 0 {name=MK4
 l=100u
 w=0.5u
@@ -339,10 +339,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17
 C {devices/lab_pin.sym} 1720 680 0 1 {name=l_MK4_d lab=inn}
 C {devices/lab_pin.sym} 1680 650 0 0 {name=l_MK4_g lab=inn}
 C {devices/lab_pin.sym} 1720 620 0 1 {name=l_MK4_s lab=sump}
-C {devices/lab_pin.sym} 1720 650 0 1 {name=l_MK4_b lab=sump}
+C {devices/lab_pin.sym} 1720 650 0 1 {name=l_MK4_b lab=well}
 C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RD
 w=0.5e-6
-l=400e-6
+l=267e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -392,7 +392,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 -280 0 0 {name=l_CG2_p lab=setpoint}
 C {devices/lab_pin.sym} 1700 -220 0 0 {name=l_CG2_m lab=gfbuf}
-T {300 pF with R1 filter the loop's ripple above 5 kHz. They return to gfbuf, so gf's ripple reaches gtune and vc stays still.} 1600 -190 0 0 0.2 0.2 {}
+T {30 pF with R1, a corner near 50 kHz. They return to gfbuf, so gf's ripple reaches gtune and vc stays still.} 1600 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 -250 0 0 {name=W1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -280 0 0 {name=l_W1_p lab=gtune}
 C {devices/lab_pin.sym} 1900 -220 0 0 {name=l_W1_m lab=vss}
@@ -419,6 +419,7 @@ C {devices/opin.sym} -300 -580 0 0 {name=p_gtune lab=gtune}
 C {devices/iopin.sym} -300 -550 0 0 {name=p_ivc lab=ivc}
 C {devices/opin.sym} -300 -520 0 0 {name=p_gfbuf lab=gfbuf}
 C {devices/ipin.sym} -300 -490 0 0 {name=p_gf lab=gf}
+C {devices/ipin.sym} -300 -475 0 0 {name=p_well lab=well}
 C {devices/iopin.sym} -300 -460 0 0 {name=p_ib lab=ib}
 C {devices/iopin.sym} -300 -430 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -300 -400 0 0 {name=p_vss lab=vss}

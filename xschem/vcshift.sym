@@ -35,6 +35,9 @@ T {gfbuf} 75 -66 0 1 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=gf dir=in}
 L 7 -100 20 -80 20 {}
 T {gf} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=well dir=in}
+L 7 -100 40 -80 40 {}
+T {well} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=ib dir=inout}
 L 7 -100 60 -80 60 {}
 T {ib} -75 54 0 0 0.2 0.2 {}

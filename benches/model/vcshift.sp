@@ -19,7 +19,7 @@ vdiff intp intn 0
 eintn intn cm intp cm -1
 rsump sump cm 10meg
 rsumn sumn cm 10meg
-x1 intp intn sump sumn gtune ivc gfbuf gf ib3 vdd 0 vcshift
+x1 intp intn sump sumn gtune ivc gfbuf gf well ib3 vdd 0 vcshift
 
 * loads, the gates of the filters and the limiter at balance
 cgtune gtune 0 100p
