@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/mrc.gds build/gds/ota.gds build/gds/bpf.gds
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlist layout model layout-png sim test unit signoff window injection supplytone extracted crossings clean
+.PHONY: all netlist layout model layout-png sim test unit signoff window injection supplytone extracted crossings datasheet clean
 .PHONY: model-fits model-sweep model-spectrum model-pullin
 
 all: netlist layout model
@@ -92,6 +92,16 @@ model-pullin: model-fits
 # the lock bench on the drawn slave, 3, 5 and 10 kHz at every corner
 extracted: netlist layout
 	@for corner in $(CORNERS); do signoff sim records/extracted.toml lock --corner $$corner --at fref=3000,5000,10000 --samples 0 --out build/records/extracted-$$corner; done
+
+# the datasheet's curves, at typical and the vc window at every corner
+# signoff sim exits 1 whenever a row misses its limit, as the pull-in from the
+# low rail does, so the runs' exits are ignored here. The plot script then
+# fails on any data file that a run did not write.
+datasheet: netlist
+	-signoff sim signoff/timbel.toml lock --corner tt --at fref=3000,5000,10000 --samples 0 -j 3 --out build/datasheet/lock
+	-signoff sim signoff/timbel.toml pullin --corner tt --at fref=8000 --at rail=0,1 -j 2 --out build/datasheet/pullin
+	-signoff sim signoff/timbel.toml vcshift --corner tt,ss_hot,ss_cold,ff_cold -j 3 --out build/datasheet/window
+	tclsh scripts/datasheet_plots.tcl build/datasheet doc
 
 clean:
 	rm -rf build spec
