@@ -38,6 +38,10 @@ cloadn outn 0 5p
 
 .control
 set num_threads=1
+* An operating point that Newton iteration misses comes from a 5 ms
+* pseudo-transient with the supplies ramped over 1 ms, long enough for the
+* bias replicas to settle.
+optran 1 0 0 10u 5m 1m
 set target = $&vc
 dc vhold -1.5 1.5 0.05
 let vcnode = v(gf) - v(gtune)

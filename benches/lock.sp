@@ -6,7 +6,7 @@ TIMBEL lock: the whole IP locks to the reference, then a held slave copy gives A
 
 .param fref=5000
 .param period={1/fref}
-.param tsettle=1.5m
+.param tsettle=2m
 * power-up with the control voltage preset, then its release
 .param tpreset=0.3m trelease=50u
 .param tstop={tpreset + trelease + tsettle + 5m}

@@ -6,17 +6,21 @@ TIMBEL pull-in: the integrator starts at one of its rails and the loop pulls in 
 
 * rail 0 starts the integrator at the low end of the vc window, rail 1 at the top
 .param fref=8000 rail=0
-* 1.5 V of integrator differential output is the rail. In the CI run the first
-* period's vc sat within 15 mV of the window's clamps at every corner and rail
-* but the top one at ss_hot, where it sat 54 mV inside.
+* 1.5 V of integrator differential output is the rail, beyond the window's
+* ends at about 1 V and past the clamps' knee.
 .param vrail=1.5
 .param vstart={(2*rail - 1)*vrail}
-.param tstop=15m
+* power-up with the integrator preset at the rail, then its release
+.param tpreset=0.3m trelease=50u
+* A lock at up to 20 ms after the release needs 5 ms more to show it settled.
+* The slowest, from the low rail at ss_hot, took about 17.5 ms in a design run.
+.param tstop={tpreset + trelease + 23m}
 .param ampl=0.15
 .csparam fref={fref}
 .csparam tstop={tstop}
+.csparam tfree={tpreset + trelease}
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 20u {vdd})
 ibias vdd ibias 5u
 rbias vdd ibias 20meg
 cbias ibias 0 2p
@@ -36,9 +40,16 @@ xip inp inn outp outn refp refn vcm ibias vdd 0 timbel
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-* integrator at the rail, summing nodes at vcm so that the op-amp starts in its linear range
-.ic v(xip.xpd.intp)={0.7212*vdd + vstart/2} v(xip.xpd.intn)={0.7212*vdd - vstart/2}
-+ v(xip.xpd.sump)={0.7212*vdd} v(xip.xpd.sumn)={0.7212*vdd}
+* Integrator preset. Once the supply and the bias are up, from 60 us until
+* tpreset, a bench current into the summing nodes holds the integrator's
+* differential output at the rail, then it fades out over trelease. The run so
+* starts from power-up with no operating point of the IP, which at ss_cold
+* came from a pseudo-transient that left the integrator near the middle of the
+* window. Held at the rail from the start of the ramp, the cold runs stopped
+* within 25 us.
+vpreset preset 0 pwl(0 0 60u 0 80u 1 {tpreset} 1 {tpreset + trelease} 0)
+bpresetn 0 xip.xpd.sumn i = 5u*v(preset)*(v(xip.xpd.intp) - v(xip.xpd.intn) - {vstart})
+bpresetp 0 xip.xpd.sump i = -5u*v(preset)*(v(xip.xpd.intp) - v(xip.xpd.intn) - {vstart})
 
 .control
 set num_threads=1
@@ -47,7 +58,7 @@ let period = 1/fref
 let tmax = period/100
 * A transient that fails leaves no time vector, so the end time stays zero.
 let tend = 0
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 let tend = time[length(time) - 1]
 if tend < 0.999*tstop
   echo "transient ended at $&tend s before its stop time"
@@ -56,11 +67,11 @@ end
 
 * control voltage averaged over each reference period
 let vcnode = v(xip.gf) - v(xip.gtune)
-let nper = floor(tstop/period)
+let nper = floor((tstop - tfree)/period)
 let vcavg = vector(nper)
 let k = 0
 while k < nper
-  let t1 = k*period
+  let t1 = tfree + k*period
   let t2 = t1 + period
   meas tran vcp avg vcnode from=$&t1 to=$&t2
   let vcavg[k] = vcp
@@ -90,8 +101,8 @@ echo "vc_pp_pct = $&vc_pp_pct"
 let average_ms = 1e3*(vector(nper) + 0.5)*period
 set tranplot = $curplot
 setplot new
-let time_ms = $tranplot.average_ms
-let vc_v = $tranplot.vcavg
+let time_ms = {$tranplot}.average_ms
+let vc_v = {$tranplot}.vcavg
 setscale time_ms
 wrdata pullin_vc.txt vc_v
 setplot $tranplot

@@ -30,6 +30,10 @@ cloadn outn 0 5p
 
 .control
 set num_threads=1
+* An operating point that Newton iteration misses comes from a 5 ms
+* pseudo-transient with the supplies ramped over 1 ms, long enough for the
+* bias replicas to settle.
+optran 1 0 0 10u 5m 1m
 save v(outp) v(outn) v(xip.gf) v(xip.gtune)
 let tmax = 1/(100*fref)
 tran $&tmax $&tstop 0 $&tmax

@@ -126,17 +126,17 @@ The first cut was read as a review reads a design, from its netlists, benches, r
    * - C4
      - The held copy settled at another state than its sweep found at ss_cold, and the lock bench's ``.ic`` kicked the integrator to the rail.
      - blocks cold rows
-     - The other state was ngspice's short pseudo-transient fallback stopping before the bias replicas settled, not a second solution: seeded there, Newton iteration returned to the normal point. The held copy's operating point now comes from a 5 ms pseudo-transient with the supplies ramped over 1 ms, the bench refuses a held copy more than 1 mV from the locked ``vc``, and the transient starts with the integrator's summing nodes set with its outputs.
-     - ``vc_held_err_mv`` in every lock run; ``startup`` at every corner. The 1 ms supply ramp has not been run.
+     - The other state was ngspice's short pseudo-transient fallback stopping before the bias replicas settled, not a second solution: seeded there, Newton iteration returned to the normal point. The held copy's operating point comes from a 5 ms pseudo-transient with the supplies ramped over 1 ms, and the bench refuses a held copy more than 1 mV from the locked ``vc``. The lock transient no longer starts from an operating point of the IP. It starts from a supply ramp, as the start-up bench does, with a bench current that holds the IP's own ``vc`` at the start value until 0.3 ms and then fades out, so the integrator starts in its linear range at a consistent state.
+     - ``vc_held_err_mv`` and ``vc_start_err_pct`` in every lock run (starts 0.5% to 2.6% below lock at the four corners, design run); ``startup`` at every corner; ``make crossings`` runs start-up from a 1 ms ramp.
    * - C5
      - Supply rejection with mismatch read 28.9 to 40.3 dB.
      - blocks psrr_mismatch
-     - Not analysed yet. The supply paths into ``gf``, ``gtune`` and the wells changed with the new drivers.
-     - Row psrr_mismatch.
+     - Analysed, not fixed. On a sample that read 26.8 dB at 3 kHz the rejection was worst at f0, and with the signal source's common mode taken from a quiet source instead of ``vcm`` it read 58 dB there (design runs of the held copy's supply sweep). So the path is the input's common mode, which follows ``vcm`` and with it 0.72 V per volt of supply, turned differential by the mismatch of the input MRC units and passed by the filter at f0. A fix is a ``vcm`` that does not follow the supply, or better matched input units, and neither is built.
+     - Row psrr_mismatch (25.6 to 48.5 dB at 3 kHz over five samples, design run).
    * - C6
      - f0 with mismatch read 0.31% to 5.7%.
      - blocks f0_mismatch
-     - Not analysed yet. The row belongs to the drawn slave, which CI does not simulate (C7).
+     - The samples that used to stop at their operating point now run from the supply ramp (C4). On the schematic the fifteen samples read 0.27% to 1.75% (design run at 3, 5 and 10 kHz), inside the limit of 3%. The row belongs to the drawn slave, which CI does not simulate (C7).
      - Row f0_mismatch; ``make extracted``.
    * - C7
      - CI took 127 to 325 CPU-minutes against 150.
@@ -196,12 +196,12 @@ The wells on their own level, the gate drivers and the new measurement of the lo
    * - E1
      - The diode-connected pMOS clamps (W/L 0.5/10) across the integrator capacitors leak near the low end of the window. At 85 C a clamp carries 0.31 nA at 0.45 V, while the multiplier's full-scale output at the 3 kHz lock point is about 1 nA, so the integrator needs a standing phase error of about 0.5 rad and f0 moves by about 5%.
      - blocks f0 at 3 kHz
-     - Partly fixed. The clamps are now W/L 0.5/100, a tenth of the channel current at the same voltage, and the lock at 3 kHz went from 1.54% to 0.90% at tt and from 8.1% to 7.1% at ss_hot (lock runs on both netlists). At 85 C the leak hardly fell (2.87 nA against 3.28 nA at -1 V of integrator output, ``vcshift`` bench), because each clamp's body sits on its source, so the device that is off in a direction forward-biases its drain junction into its own well, a diode whose knee is near 0.5 V at 85 C. Moving the bodies off the sources pushes the knee beyond the integrator's swing at 3.0 V, so a clamp of another kind is needed, and none is drawn yet.
+     - Fixed. The clamps are W/L 0.5/100, and their wells now sit on the MRC well level, so the drain junction of the device that is off opens by at most about 0.33 V at the clamp instead of 0.5 V. The 3 kHz lock point also sat near -1 V of integrator output, where the clamps begin to conduct, so ``vcshift``'s slope went from 0.30 to 0.40 V/V, which brings the window's ends within 1 V and the 3 kHz lock point to about -0.7 V. The clamp current at -1 V at ss_hot fell from 2.87 to 0.78 nA (``vcshift`` bench), and the lock at 3 kHz at ss_hot went from 7.1% to 1.05% (lock runs at the four corners, design run).
      - Row f0_locked at 3 kHz at ss_hot; ``vcshift`` bench, clamp leakage at -1 V.
    * - E2
      - The clamp's knee moves by about 0.18 V a capacitor between -40 C and 85 C, more than the low end of the window, so a clamp set at one temperature cuts the window at the other.
      - blocks f0 at 3 kHz
-     - As E1. The window's low end is set by ``vcshift``'s floor current, 0.7 uA through 104 kOhm. ``make window`` has not been run again with the longer clamps, so their knee against that end at -40 C and 85 C is not shown yet.
+     - As E1. The window's low end is set by ``vcshift``'s floor current, 0.7 uA through 104 kOhm, and with the steeper slope ``vc`` at -1 V of integrator output is within 15 mV of that floor at every corner (``vcshift`` bench at the four corners), so the clamps' knee lies beyond the window's low end at both temperatures.
      - ``make window`` at every corner; lock at 3 kHz at ss_hot.
    * - E3
      - The held copy has its own ``gtune`` driver and its own mismatch draws, so in the mismatch run it measures another slave than the running one. The driver's offset alone is about 1.8 mV sigma, about 2% of f0 at 3 kHz.

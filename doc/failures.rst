@@ -115,7 +115,7 @@ To measure the running slave itself rather than a held copy, the lock bench was 
 Static lock error at 3 kHz and 85 C
 -----------------------------------
 
-At ss_hot and 3 kHz the loop settles at ``vc`` of 0.173 V, where the held slave's f0 is 7.1% above the reference, while the phase search on the held copy puts f0 on the reference at 0.161 V (lock bench at ss_hot, after the longer clamps of case E1, which took the error from 8.1%). At tt and 3 kHz the error is 0.90%, and at 5 and 10 kHz it is below 1% at every corner. Part of it is the clamps' leak at 85 C (case E1 of the design review), which the longer clamps did not remove because it flows through the drain junction of the clamp device that is off. The rest of the standing phase error is not found yet.
+At ss_hot and 3 kHz the loop settled at ``vc`` of 0.173 V, where the held slave's f0 was 7.1% above the reference, while the phase search on the held copy put f0 on the reference at 0.161 V (lock bench at ss_hot, after the longer clamps of case E1, which took the error from 8.1%). Two currents shunted the detector's output at that lock point, about 1 nA at full scale. One was the clamps' leak at 85 C through the drain junction of the clamp device that is off, whose well sat on its source (case E1 of the design review). The other was the clamps' own subthreshold current, 0.43 nA even at tt at -1 V of integrator output (``vcshift`` bench), because the 3 kHz lock point sat near -1 V, where the clamps begin. The clamps' wells now sit on the MRC well level, which cuts the clamp current at -1 V at ss_hot from 2.87 to 0.78 nA, and ``vcshift``'s degeneration resistor is 267 um long instead of 400 um, which raises its slope from 0.30 to 0.40 V/V, so that the window's ends lie within 1 V of integrator output and 3 kHz locks near -0.7 V. The lock at ss_hot and 3 kHz then reads 1.05%, and every corner and frequency reads 0.50% to 1.05% (lock bench at the four corners at 3, 5 and 10 kHz, a design run of this change).
 
 A limiter with two resistor-loaded stages
 -----------------------------------------
@@ -131,3 +131,18 @@ Unsettled operating points in the model bench
 ---------------------------------------------
 
 The model bench's AC sweeps of the transistor biquad first took their operating points from Newton iteration with ngspice's own fallbacks. At ff_cold three of the seven points failed gmin and source stepping and fell to the short default pseudo-transient, which stopped before the bias replicas had settled, and their f0 read up to 17% low, so ``f0_err_pct`` read 19.9% (model bench at ff_cold). Where gmin stepping fails, the deck now takes the 5 ms pseudo-transient with the supplies ramped over 1 ms that the bpf configuration uses, and it skips source stepping, which failed at every such point and cost seconds each. The same corner then read 0.77%.
+
+Lock runs from an operating point of the whole IP
+-------------------------------------------------
+
+The lock bench started its transient from ngspice's operating point of the IP, with ``.ic`` on the integrator's outputs and summing nodes. On mismatch samples that operating point failed with "timestep too small" at ``ibias`` in nine runs of fifteen (CI run), and in a design run at ss_cold and 5 kHz the short pseudo-transient let the integrator go from its ``.ic`` values, so the run started 141% from lock. A bench current into the summing nodes that holds the IP's own ``vc`` in a loop did not cure the operating point. At ss_cold ngspice's Newton iteration and gmin stepping failed on it, and where source stepping failed as well, the pseudo-transient after it came up with the IP's bias off, 19 uA of supply current where the IP draws 630 uA (design runs on copies of the lock bench's deck). The lock transient now starts from a supply ramp with no operating point, as the start-up bench does, and the same bench current holds ``vc`` at the start value found by the phase search until 0.3 ms, then fades out over 50 us. At the four corners the runs then start 0.5% to 2.6% below the locked ``vc`` (lock bench, design run).
+
+Running IP held for its small-signal analyses
+---------------------------------------------
+
+A second attempt to measure the running slave itself held the running IP's ``vc`` at the locked value with that bench current, through a filter of 10^6 s so that the hold was open at every AC frequency. At tt it gave the held copy's f0, Q, THD and noise to three figures (lock bench at tt and 5 kHz). At ss_cold its operating points failed: Newton iteration and gmin stepping did not converge, the pseudo-transient stopped with "timestep too small", since the filter held the loop open through it, and a pseudo-transient after failed source stepping left the IP with its bias off (design runs). The bench keeps the held copy, whose own mismatch remains an open item.
+
+Cost of the held copy's analyses
+--------------------------------
+
+In the CI run each analysis of the held copy after the first spent about ten seconds failing gmin stepping before source stepping found its operating point, because a reset clears ngspice's pseudo-transient setting. The bench now sets the 5 ms pseudo-transient again after each reset, reads the held copy's ``vc`` from the AC analysis through a bench product with an AC carrier instead of a separate operating point, and takes supply rejection and noise from one noise analysis whose input is the copy's supply. At 5 kHz, where no row reads supply rejection or noise, it stops after the AC response. A lock run at tt and 5 kHz took 213 s against 303 s in the CI run, with the same THD and power, Q of 4.918 against 4.914 and an f0 error of 0.74% against 0.72% (design run with six runs in parallel, against the CI run).

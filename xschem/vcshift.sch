@@ -153,15 +153,15 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_MN6_d lab=setpoint}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l_MN6_g lab=ib}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l_MN6_s lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l_MN6_b lab=vss}
-T {floor, about 0.7 uA into the set point and into ivc: vc 0.071 V at ff_cold (vcshift bench)} 1140 45 0 0 0.2 0.2 {}
+T {floor, about 0.7 uA into the set point, vc 0.071 V at ff_cold (vcshift bench). MN7 puts three times that into ivc, so the limiter swings vc plus about 0.14 V and the detector keeps its drive at the bottom of the window.} 1140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MN7
 l=5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.306p ad=0.306p ps=2.48u pd=2.48u"
 }
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l_MN7_d lab=ivc}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l_MN7_g lab=ib}
