@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/mrc.gds build/gds/ota.gds build/gds/bpf.gds
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlist layout model layout-png sim test unit signoff window injection supplytone extracted crossings datasheet clean
+.PHONY: all netlist layout model layout-png sim test unit signoff window injection supplytone pullin-ends crossings datasheet clean
 .PHONY: model-fits model-sweep model-spectrum model-pullin
 
 all: netlist layout model
@@ -75,6 +75,13 @@ crossings: netlist
 	signoff sim records/recorded.toml lock --corner $(CROSSINGS) --at fref=3000,10000 --samples 0 --out build/records/crossings-lock
 	signoff sim records/recorded.toml startup --corner tt,ss_hot,ss_cold,ff_cold --at tramp=1e-3 --out build/records/startup-slow
 
+# pull-in across the whole window, each from the rail farthest from its lock
+# point at the corner where that rail lies farthest in frequency. A run whose
+# figures miss a row exits 1, so the second run goes on after the first.
+pullin-ends: netlist
+	-signoff sim records/recorded.toml pullin --corner ff_cold --at fref=3000 --at rail=1 --out build/records/pullin-3k-high
+	-signoff sim records/recorded.toml pullin --corner ss_hot --at fref=10000 --at rail=0 --out build/records/pullin-10k-low
+
 # the Verilog-A model from the model bench's fit at each corner: lock at 3 to
 # 10 kHz, the locked slave's spectrum, and pull-in from both integrator rails
 model-fits: netlist model
@@ -88,10 +95,6 @@ model-spectrum: model-fits
 
 model-pullin: model-fits
 	tclsh scripts/model_records.tcl pullin $(CORNERS)
-
-# the lock bench on the drawn slave, 3, 5 and 10 kHz at every corner
-extracted: netlist layout
-	@for corner in $(CORNERS); do signoff sim records/extracted.toml lock --corner $$corner --at fref=3000,5000,10000 --samples 0 --out build/records/extracted-$$corner; done
 
 # the datasheet's curves, at typical and the vc window at every corner
 # signoff sim exits 1 whenever a row misses its limit, as the pull-in from the

@@ -10,7 +10,9 @@ TIMBEL supply tone: 10 mV at 1 kHz on vdd while the IP locks and filters a 5 kHz
 .csparam tone={tone}
 .csparam tstop={tstop}
 
-vdd vdd 0 dc {vdd} sin({vdd} {tone} {ftone})
+* supply from a ramp, with the tone on top
+vdd vdd vddtone pwl(0 0 20u {vdd})
+vtone vddtone 0 sin(0 {tone} {ftone})
 ibias vdd ibias 5u
 rbias vdd ibias 20meg
 cbias ibias 0 2p
@@ -26,17 +28,15 @@ rsign sn inn 10k
 xip inp inn outp outn refp refn vcm ibias vdd 0 timbel
 cloadp outp 0 5p
 cloadn outn 0 5p
-.ic v(xip.xpd.intp)={0.7212*vdd} v(xip.xpd.intn)={0.7212*vdd}
 
 .control
 set num_threads=1
-* An operating point that Newton iteration misses comes from a 5 ms
-* pseudo-transient with the supplies ramped over 1 ms, long enough for the
-* bias replicas to settle.
-optran 1 0 0 10u 5m 1m
+* The run starts from power-up with no operating point of the IP, as the
+* start-up bench does, since a pseudo-transient operating point of the whole
+* IP came up with its bias off in design runs of the lock bench.
 save v(outp) v(outn) v(xip.gf) v(xip.gtune)
 let tmax = 1/(100*fref)
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 
 * output spectrum over the last tone period, on a grid of ftone
 set nfreqs=8
@@ -54,7 +54,7 @@ echo "signal_db = $&signal_db"
 
 * the same tone seen on vc
 fourier $&ftone v(xip.gf,xip.gtune)
-let vcmag = fourier12[1]
+let vcmag = fourier21[1]
 let vc_ripple_mv = 1e3*vcmag[1]
 echo "vc_tone_mv = $&vc_ripple_mv"
 .endc

@@ -116,8 +116,8 @@ The first cut was read as a review reads a design, from its netlists, benches, r
    * - C2
      - The limiter needs about 7 mV for full swing and has a 3-sigma offset near 9.5 mV, while the master's output far from lock is a few millivolts, so pull-in can stall.
      - blocks lock_time
-     - Not fixed. A two-stage limiter met the drive and offset target on its bench but stopped the cold transients and was taken back (see the design failures). The limiter keeps the first cut's stages with leaks that hold its mirrors on at -40 C.
-     - ``pullin`` from both rails at every corner (rows lock_time and pullin_settled); the limiter bench.
+     - Partly fixed. Two limiters that met the drive and offset target on their bench stopped the cold transients and were taken back (see the design failures). The limiter keeps the first cut's stages with leaks that hold its mirrors on at -40 C, and ``vcshift`` now gives it a drive floor, so that it swings ``vc`` plus about 0.14 V near the low end of the window. At 8 kHz the loop then locks from either rail at every corner, in at most 17.5 ms. Across the whole window it is slower: 3 kHz from the high rail at ff_cold was still pulling in at the end of a 23 ms run.
+     - ``pullin`` from both rails at every corner (rows lock_time and pullin_settled); ``make pullin-ends`` (Recorded runs, section Pull-in across the window); the limiter bench.
    * - C3
      - ``gtune`` was held by 200 pF through 104 kOhm against the charge the tuned gates inject at twice the signal frequency (2% ripple on ``vc``, THD -47.0 dBc at tt 3 kHz), ``gf`` hung on a 10 uA follower, and cold runs stopped at ``ibias``.
      - blocks thd and the cold rows
@@ -132,16 +132,16 @@ The first cut was read as a review reads a design, from its netlists, benches, r
      - Supply rejection with mismatch read 28.9 to 40.3 dB.
      - blocks psrr_mismatch
      - Analysed, not fixed. On a sample that read 26.8 dB at 3 kHz the rejection was worst at f0, and with the signal source's common mode taken from a quiet source instead of ``vcm`` it read 58 dB there (design runs of the held copy's supply sweep). So the path is the input's common mode, which follows ``vcm`` and with it 0.72 V per volt of supply, turned differential by the mismatch of the input MRC units and passed by the filter at f0. A fix is a ``vcm`` that does not follow the supply, or better matched input units, and neither is built.
-     - Row psrr_mismatch (25.6 to 48.5 dB at 3 kHz over five samples, design run).
+     - Row psrr_mismatch (24.1 to 41.7 dB over five samples at 3 and 10 kHz on the drawn slave, design run of the CI configuration).
    * - C6
      - f0 with mismatch read 0.31% to 5.7%.
      - blocks f0_mismatch
-     - The samples that used to stop at their operating point now run from the supply ramp (C4). On the schematic the fifteen samples read 0.27% to 1.75% (design run at 3, 5 and 10 kHz), inside the limit of 3%. The row belongs to the drawn slave, which CI does not simulate (C7).
-     - Row f0_mismatch; ``make extracted``.
+     - The samples that used to stop at their operating point now run from the supply ramp (C4). On the drawn slave the fifteen samples read 0.35% to 1.49% (design run of the CI configuration at 3, 5 and 10 kHz), inside the limit of 3%.
+     - Row f0_mismatch on the drawn slave.
    * - C7
      - CI took 127 to 325 CPU-minutes against 150.
      - blocks landing
-     - Lock runs start within about 1% of lock from a phase search on the held copy, settle for 1.5 ms before their 5 ms window, and share one DC curve of the held copy. The drawn op-amp extracts to a third of its first drawing's devices. The drawn slave stays out of the CI configuration, because a lock run on it costs about four times the schematic's CPU.
+     - Lock runs start from power-up within about 1% of lock, from a phase search on the held copy, and settle for 2 ms before their 5 ms window. The held copy's analyses reuse one pseudo-transient setting, read ``vc`` from the AC data and take supply rejection and noise from one noise analysis. The drawn op-amp extracts to a third of its first drawing's devices. A lock run on the drawn slave then costs about 1.4 times the schematic's, and the CI configuration simulates the drawn slave. A design run of that configuration took 115 CPU-minutes.
      - The README records the CI run's wall and CPU time.
    * - C8
      - The pull-in bench gave a lock time from a transient that stopped early, the loop constant in ``pd`` was a hand figure, and the measurement's test inputs were written at run time.

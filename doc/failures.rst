@@ -105,7 +105,7 @@ With the new drivers, the held copy (``bias``, ``bpf`` and ``vcshift``) no longe
 The drawn slave in the lock runs
 --------------------------------
 
-A 1 ms stretch of the lock bench with the three ``bpf`` instances extracted took 86 s against 12 s on schematic netlists (design runs). The first drawing of the op-amp extracted to 74 MOS fingers and 102 rppd segments, against 15 and 4 in its schematic, and about 2700 wire capacitances came with each ``bpf``. The op-amp was redrawn with fewer, wider fingers and 12 longer segments for each sense resistor, and the same stretch then took 43 to 47 s. A whole lock run on the drawn slave still costs about four times the schematic's CPU, and the rows that want the drawn slave (f0_locked, f0_mismatch, dynamic_range) would then take CI well past its budget. The CI configuration therefore simulates the schematic ``bpf``, and ``make extracted`` records the lock bench on the drawn slave.
+A 1 ms stretch of the lock bench with the three ``bpf`` instances extracted took 86 s against 12 s on schematic netlists (design runs). The first drawing of the op-amp extracted to 74 MOS fingers and 102 rppd segments, against 15 and 4 in its schematic, and about 2700 wire capacitances came with each ``bpf``. The op-amp was redrawn with fewer, wider fingers and 12 longer segments for each sense resistor, and the same stretch then took 43 to 47 s. A whole lock run on the drawn slave then cost about four times the schematic's CPU, and the CI configuration simulated the schematic ``bpf`` for a while. Once the lock transient started from power-up and the held copy's analyses were made cheaper, the lock bench at tt at 3, 5 and 10 kHz took 458 CPU-seconds on the drawn slave against 332 on the schematic (design runs, three runs in parallel each), and the CI configuration now simulates the drawn slave.
 
 Running slave held at its integrator
 ------------------------------------
@@ -146,3 +146,13 @@ Cost of the held copy's analyses
 --------------------------------
 
 In the CI run each analysis of the held copy after the first spent about ten seconds failing gmin stepping before source stepping found its operating point, because a reset clears ngspice's pseudo-transient setting. The bench now sets the 5 ms pseudo-transient again after each reset, reads the held copy's ``vc`` from the AC analysis through a bench product with an AC carrier instead of a separate operating point, and takes supply rejection and noise from one noise analysis whose input is the copy's supply. At 5 kHz, where no row reads supply rejection or noise, it stops after the AC response. A lock run at tt and 5 kHz took 213 s against 303 s in the CI run, with the same THD and power, Q of 4.918 against 4.914 and an f0 error of 0.74% against 0.72% (design run with six runs in parallel, against the CI run).
+
+Pull-in stalled near the low rail
+---------------------------------
+
+The limiter's outputs swing from ``gfbuf`` down by ``vc``, so near the low end of the window, at ``vc`` of about 0.075 V, the multiplier's drive fell with the master's output and the loop crept. From the low rail at 8 kHz none of the four corners had locked at the end of a 15 ms pull-in run (CI run). ``vcshift``'s MN7 now puts three times the window's floor current into ``ivc`` (W 0.9 um instead of 0.3 um), so the limiter swings ``vc`` plus about 0.14 V. With the pull-in run lengthened to 23 ms, the loop then locked from the low rail in 8.1 ms (ff_cold) to 17.3 ms (ss_hot) and from the high rail in 7.0 to 8.0 ms, settled to within 0.01% (pull-in bench at the four corners, design runs). The limiter's own gain and offset still miss the review's target (design review case C2), as the two limiter redesigns above did not survive the cold transients.
+
+Looser time steps for the CI budget
+-----------------------------------
+
+Two cuts of the simulation effort were tried to bring CI under its budget, and both were dropped. A relative tolerance of 1e-3 instead of 1e-4 let cold pull-in runs stop with "timestep too small", and a largest step of a fiftieth of the reference period instead of a hundredth did the same to a cold 10 kHz lock run (design runs). The benches keep the finer settings.

@@ -27,76 +27,76 @@ The filter is a fully balanced TQE bandpass biquad whose resistors are MRC cells
 
 ## Results
 
-The tables below come from one run of `.ci/run` on a clean clone of commit 832d8dd (8 cores), on schematic netlists. The first is signoff's spec/table.md of signoff/timbel.toml. A row with a run that gave no value reads "not measured", and signoff/pending gives each open row's reason and best figure. The drawn slave is signed off in signoff/bpf.toml, which ended in SIGNOFF PASS in the same run, with q_drawn 4.80 to 5.12 on the extracted biquad. Only SIGNOFF PASS is signed off, and signoff/timbel.toml ends in SIGNOFF OPEN.
+The tables below come from one run of `.ci/run` on a clean clone of commit CI_COMMIT (8 cores). Every `bpf` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics, which signoff's table calls "on the schematic". The first table is signoff's spec/table.md of signoff/timbel.toml, and signoff/pending gives each open row's reason and best figure. signoff/bpf.toml, which signs off the drawn slave on its own, ended in SIGNOFF PASS in the same run, and signoff/timbel.toml ended in SIGNOFF OPEN, with supply rejection across the mismatch run the one row missed. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Slave f0 error after lock, 5 kHz reference, typical corner (transistors) | at most 2 | 0.7167 | % | tt fref=5000 | 0.7167 | 0.7167 | met on the schematic |
-| Slave f0 error after lock, 5 kHz reference, every corner (transistors) | at most 2 | 0.8652 | % | ss_hot fref=5000 | 0.5759 | 0.8652 | met on the schematic |
-| Locked slave f0 error at 3, 5 and 10 kHz, extracted slave (transistors) | at most 2 |  | % |  |  |  | not measured |
-| Locked slave f0 error across the fixed-seed mismatch run, extracted slave (transistors) | at most 3 |  | % |  |  |  | not measured |
-| Locked slave Q, lower bound (5 less 15%) (transistors) | at least 4.25 | 4.7257 |  | ff_cold fref=3000 | 4.7257 | 5.1206 | met on the schematic |
-| Locked slave Q, upper bound (5 plus 15%) (transistors) | at most 5.75 | 5.1206 |  | ss_hot fref=10000 | 4.7257 | 5.1206 | met on the schematic |
-| Time after which the control voltage, averaged over each reference period, stays within 1% of its final value, from either integrator rail, 8 kHz (transistors) | at most 20 |  | ms |  |  |  | not measured |
-| Peak-to-peak of the period-averaged control voltage over the last 5 ms after a pull-in, in % of its final value (no sustained oscillation) (transistors) | at most 1 | 55.047 | % | ff_cold fref=8000 rail=0 | 0.00196 | 55.047 | missed on the schematic |
-| Peak-to-peak of the period-averaged control voltage over the last 5 ms of the lock run, in % of its final value (tuning loop stability) (transistors) | at most 1 | 1.757 | % | ss_cold fref=10000 | 0.009169 | 1.757 | missed on the schematic |
-| Supply to differential output rejection, -20 log10 of differential output over supply ripple, worst over 100 Hz to 100 kHz (transistors) | at least 40 | 194.66 | dB | ff_cold fref=3000 | 194.66 | 230.8 | met on the schematic |
-| Supply rejection across the fixed-seed mismatch run, worst over 100 Hz to 100 kHz (transistors) | at least 40 |  | dB |  |  |  | not measured |
-| Supply rejection at 10 kHz (stretch) | at least 55 | 195.94 | dB | ss_cold fref=10000 | 195.94 | 240.85 | met on the schematic (stretch) |
-| THD of the locked slave at 300 mV peak differential at the centre frequency (transistors) | at most -46 | -52.67 | dBc | ss_cold fref=3000 | -56.952 | -52.67 | met on the schematic |
-| Signal (300 mV peak, taken as 212 mV rms) over differential output noise from f0/2 to 2 f0, an estimate from .noise with the control voltage held at lock, extracted slave | at least 54 |  | dB |  |  |  | not measured |
-| Supply power of the locked IP at typical, 3.3 V, 27 C, from a transient (transistors) | at most 2.4 | 2.1089 | mW | tt fref=5000 | 2.1089 | 2.1089 | met on the schematic |
+| Slave f0 error after lock, 5 kHz reference, typical corner (transistors) | at most 2 | 0.7043 | % | tt fref=5000 | 0.7043 | 0.7043 | met on the schematic |
+| Slave f0 error after lock, 5 kHz reference, every corner (transistors) | at most 2 | 0.8514 | % | ss_hot fref=5000 | 0.5308 | 0.8514 | met on the schematic |
+| Locked slave f0 error at 3, 5 and 10 kHz, extracted slave (transistors) | at most 2 | 1.0055 | % | ss_hot fref=3000 | 0.4652 | 1.0055 | met on the schematic |
+| Locked slave f0 error across the fixed-seed mismatch run, extracted slave (transistors) | at most 3 | 1.4894 | % | tt fref=3000 sample 3 | 0.3481 | 1.4894 | met on the schematic |
+| Locked slave Q, lower bound (5 less 15%) (transistors) | at least 4.25 | 4.7333 |  | ff_cold fref=3000 | 4.7333 | 5.1357 | met on the schematic |
+| Locked slave Q, upper bound (5 plus 15%) (transistors) | at most 5.75 | 5.1357 |  | ss_hot fref=10000 | 4.7333 | 5.1357 | met on the schematic |
+| Time after which the control voltage, averaged over each reference period, stays within 1% of its final value, from either integrator rail, 8 kHz (transistors) | at most 20 | 17.5 | ms | ss_hot fref=8000 rail=0 | 7 | 17.5 | met on the schematic |
+| Peak-to-peak of the period-averaged control voltage over the last 5 ms after a pull-in, in % of its final value (no sustained oscillation) (transistors) | at most 1 | 0.11668 | % | ss_hot fref=8000 rail=0 | 0 | 0.11668 | met on the schematic |
+| Peak-to-peak of the period-averaged control voltage over the last 5 ms of the lock run, in % of its final value (tuning loop stability) (transistors) | at most 1 | 0.4362 | % | ss_cold fref=3000 | 0.00067363 | 0.4362 | met on the schematic |
+| Supply to differential output rejection, -20 log10 of differential output over supply ripple, worst over 100 Hz to 100 kHz (transistors) | at least 40 | 48.717 | dB | ff_cold fref=3000 | 48.717 | 52.171 | met on the schematic |
+| Supply rejection across the fixed-seed mismatch run, worst over 100 Hz to 100 kHz (transistors) | at least 40 | 24.147 | dB | tt fref=3000 sample 2 | 24.147 | 41.657 | missed on the schematic |
+| Supply rejection at 10 kHz (stretch) | at least 55 | 49.795 | dB | ff_cold fref=10000 | 49.795 | 65.07 | missed on the schematic (stretch) |
+| THD of the locked slave at 300 mV peak differential at the centre frequency (transistors) | at most -46 | -53.635 | dBc | ss_hot fref=10000 | -64.955 | -53.635 | met on the schematic |
+| Signal (300 mV peak, taken as 212 mV rms) over differential output noise from f0/2 to 2 f0, an estimate from .noise with the control voltage held at lock, extracted slave | at least 54 | 54.89 | dB | ff_cold fref=3000 | 54.89 | 62.039 | met on the schematic |
+| Supply power of the locked IP at typical, 3.3 V, 27 C, from a transient (transistors) | at most 2.4 | 2.1158 | mW | tt fref=5000 | 2.1158 | 2.1158 | met on the schematic |
 | Op-amp differential loop phase margin in its heaviest load (transistors) | at least 55 | 66.348 | deg | ff_cold | 66.348 | 73.273 | met on the schematic |
 | Op-amp common-mode feedback loop phase margin in its heaviest load (transistors) | at least 45 | 65.252 | deg | ff_cold | 65.252 | 72.123 | met on the schematic |
-| Time from the supply ramp until vcm and every op-amp output common mode are within 50 mV of final (transistors) | at most 1000 | 46.761 | us | ss_hot | 39.253 | 46.761 | met on the schematic |
-| Verilog-A model's slave f0 against the transistors', worst over the control voltage window | at most 3 |  | % |  |  |  | not measured |
+| Time from the supply ramp until vcm and every op-amp output common mode are within 50 mV of final (transistors) | at most 1000 | 46.872 | us | ss_hot | 39.426 | 46.872 | met on the schematic |
+| Verilog-A model's slave f0 against the transistors', worst over the control voltage window | at most 3 | 0.8321 | % | ss_hot | 0.1932 | 0.8321 | met on the schematic |
 
-The lock bench's figures from that run follow, per corner, reference frequency and mismatch sample. f0 error, Q, supply rejection and noise come from the held slave copy, THD, settling and power from the running IP. A sample with no figures stopped at its transient's initial operating point.
+The lock bench's figures from that run follow, per corner, reference frequency and mismatch sample. f0 error, Q, supply rejection and noise come from the held slave copy, THD, settling and power from the running IP. The bench measures supply rejection and noise at 3 and 10 kHz only.
 
-| Corner | fref (kHz) | Sample | f0 error (%) | Q | THD (dBc) | vc settled (%) | DR (dB) | Power (mW) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3 |  | 0.90 | 4.87 | -55.0 | 0.754 | 56.1 | 2.10 |
-| tt | 3 | 1 |  |  |  |  |  |  |
-| tt | 3 | 2 |  |  |  |  |  |  |
-| tt | 3 | 3 |  |  |  |  |  |  |
-| tt | 3 | 4 |  |  |  |  |  |  |
-| tt | 3 | 5 |  |  |  |  |  |  |
-| tt | 5 |  | 0.72 | 4.91 | -54.8 | 0.290 | 58.3 | 2.11 |
-| tt | 5 | 1 | 1.19 | 4.89 | -54.2 | 0.303 | 58.2 | 2.12 |
-| tt | 5 | 2 |  |  |  |  |  |  |
-| tt | 5 | 3 |  |  |  |  |  |  |
-| tt | 5 | 4 |  |  |  |  |  |  |
-| tt | 5 | 5 |  |  |  |  |  |  |
-| tt | 10 |  | 0.60 | 4.99 | -54.7 | 0.042 | 60.7 | 2.13 |
-| tt | 10 | 1 | 0.72 | 4.97 | -54.5 | 0.037 | 60.6 | 2.14 |
-| tt | 10 | 2 | 0.79 | 4.99 | -54.4 | 0.133 | 60.7 | 2.13 |
-| tt | 10 | 3 | 0.69 | 5.04 | -54.4 | 0.004 | 60.7 | 2.13 |
-| tt | 10 | 4 | 0.36 | 5.01 | -54.2 | 0.211 | 60.7 | 2.13 |
-| tt | 10 | 5 | 0.47 | 4.99 | -54.5 | 0.094 | 60.7 | 2.11 |
-| ss_hot | 3 |  | 7.11 | 4.99 | -54.8 | 0.355 | 57.5 | 1.89 |
-| ss_hot | 5 |  | 0.87 | 5.04 | -52.1 | 0.406 | 59.2 | 1.90 |
-| ss_hot | 10 |  | 0.67 | 5.12 | -53.5 | 0.145 | 61.3 | 1.92 |
-| ss_cold | 3 |  | 0.88 | 4.82 | -52.7 | 1.189 | 57.3 | 1.89 |
-| ss_cold | 5 |  | 0.79 | 4.85 | -53.8 | 0.279 | 59.5 | 1.90 |
-| ss_cold | 10 |  | 0.71 | 4.91 | -53.8 | 1.757 | 62.0 | 1.91 |
-| ff_cold | 3 |  | 0.53 | 4.73 | -57.0 | 1.092 | 54.9 | 2.32 |
-| ff_cold | 5 |  | 0.58 | 4.76 | -59.2 | 0.130 | 57.3 | 2.33 |
-| ff_cold | 10 |  | 0.54 | 4.82 | -56.9 | 0.009 | 60.0 | 2.34 |
+| Corner | fref (kHz) | Sample | f0 error (%) | Q | THD (dBc) | vc settled (%) | PSRR (dB) | DR (dB) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 |  | 0.77 | 4.88 | -61.1 | 0.268 | 49.4 | 56.1 | 2.11 |
+| tt | 3 | 1 | 0.35 | 4.98 | -57.0 | 0.293 | 33.3 | 56.0 | 2.11 |
+| tt | 3 | 2 | 0.38 | 5.17 | -58.8 | 0.256 | 24.1 | 55.4 | 2.11 |
+| tt | 3 | 3 | 1.49 | 4.60 | -47.7 | 0.224 | 26.4 | 56.4 | 2.11 |
+| tt | 3 | 4 | 0.86 | 5.00 | -56.2 | 0.279 | 24.2 | 55.8 | 2.11 |
+| tt | 3 | 5 | 0.48 | 4.71 | -51.3 | 0.324 | 29.5 | 56.2 | 2.08 |
+| tt | 5 |  | 0.70 | 4.92 | -57.3 | 0.028 |  |  | 2.12 |
+| tt | 5 | 1 | 0.40 | 4.99 | -56.2 | 0.031 |  |  | 2.12 |
+| tt | 5 | 2 | 0.84 | 4.90 | -56.6 | 0.029 |  |  | 2.12 |
+| tt | 5 | 3 | 1.20 | 4.74 | -51.4 | 0.041 |  |  | 2.11 |
+| tt | 5 | 4 | 0.99 | 4.91 | -56.1 | 0.032 |  |  | 2.12 |
+| tt | 5 | 5 | 0.57 | 4.77 | -55.2 | 0.034 |  |  | 2.09 |
+| tt | 10 |  | 0.62 | 5.00 | -55.1 | 0.001 | 50.8 | 60.7 | 2.14 |
+| tt | 10 | 1 | 0.42 | 5.03 | -54.7 | 0.001 | 41.7 | 60.7 | 2.14 |
+| tt | 10 | 2 | 0.65 | 4.97 | -54.9 | 0.001 | 32.7 | 60.7 | 2.14 |
+| tt | 10 | 3 | 0.95 | 4.88 | -53.9 | 0.002 | 35.1 | 60.8 | 2.13 |
+| tt | 10 | 4 | 0.79 | 4.99 | -55.0 | 0.002 | 31.0 | 60.7 | 2.14 |
+| tt | 10 | 5 | 0.50 | 4.91 | -55.1 | 0.001 | 36.1 | 60.8 | 2.11 |
+| ss_hot | 3 |  | 1.01 | 5.00 | -54.7 | 0.208 | 50.1 | 57.3 | 1.90 |
+| ss_hot | 5 |  | 0.85 | 5.05 | -53.4 | 0.069 |  |  | 1.91 |
+| ss_hot | 10 |  | 0.73 | 5.14 | -53.6 | 0.008 | 52.0 | 61.3 | 1.93 |
+| ss_cold | 3 |  | 0.84 | 4.83 | -58.6 | 0.436 | 50.5 | 57.3 | 1.90 |
+| ss_cold | 5 |  | 0.79 | 4.86 | -56.4 | 0.057 |  |  | 1.90 |
+| ss_cold | 10 |  | 0.69 | 4.92 | -54.1 | 0.002 | 52.2 | 62.0 | 1.92 |
+| ff_cold | 3 |  | 0.47 | 4.73 | -65.0 | 0.360 | 48.7 | 54.9 | 2.33 |
+| ff_cold | 5 |  | 0.53 | 4.77 | -60.0 | 0.060 |  |  | 2.33 |
+| ff_cold | 10 |  | 0.52 | 4.83 | -57.4 | 0.006 | 49.8 | 60.0 | 2.35 |
 
-The pull-in bench starts the integrator at either rail with an 8 kHz reference and runs 15 ms. From the high rail the loop locks at every corner. From the low rail it is still pulling in at the end, because the limiter's drive collapses far from lock.
+The pull-in bench starts the integrator at either rail with an 8 kHz reference and runs 23 ms after its release.
 
 | Corner | Rail | vc at start (V) | vc final (V) | Lock (ms) | Settled (%) |
 |---|---|---|---|---|---|
-| ff_cold | low | 0.073 | 0.216 |  | 55.047 |
-| ff_cold | high | 0.682 | 0.216 | 7.88 | 0.009 |
-| ss_cold | low | 0.088 | 0.278 |  | 48.945 |
-| ss_cold | high | 0.758 | 0.278 | 8.50 | 0.029 |
-| ss_hot | low | 0.093 | 0.444 |  | 4.627 |
-| ss_hot | high | 0.722 | 0.444 | 6.50 | 0.002 |
-| tt | low | 0.075 | 0.314 |  | 47.964 |
-| tt | high | 0.734 | 0.317 | 7.88 | 0.006 |
+| tt | low | 0.075 | 0.317 | 13.00 | 0.006 |
+| tt | high | 0.739 | 0.317 | 7.38 | 0.005 |
+| ss_hot | low | 0.080 | 0.444 | 17.50 | 0.117 |
+| ss_hot | high | 0.794 | 0.444 | 8.00 | 0.002 |
+| ss_cold | low | 0.088 | 0.278 | 9.25 | 0.000 |
+| ss_cold | high | 0.771 | 0.278 | 7.50 | 0.000 |
+| ff_cold | low | 0.073 | 0.216 | 8.12 | 0.006 |
+| ff_cold | high | 0.683 | 0.216 | 7.00 | 0.011 |
 
-The whole of CI (`.ci/run` on that clean clone, 8 cores) took 19 min 44 s of wall time and 144.4 minutes of CPU (user time 8667 s). The last run, on a clean clone of commit 6fbe6a1, whose rows read the same, took 23 min 54 s of wall time and 175.1 minutes of CPU (user time 10505 s), over the budget of 150 CPU-minutes, so the budget is not yet held from run to run (listed in signoff/pending).
+CI_TIME
 
 ## Blocks
 
@@ -123,28 +123,29 @@ signoff/bpf.toml signs the drawn cells off: the kit's DRC, netgen LVS against th
 
 ## Verification
 
-Every row of the specification has a plain ngspice deck in benches/, run by `signoff` at the four corners of the locked limits (tt, ss_hot, ss_cold, ff_cold) and over five fixed mismatch seeds where a row asks for them. Leaf cells are simulated from their xschem schematics with junction areas. signoff/timbel.toml simulates the schematic `bpf`, because a lock run on the extracted biquad costs about four times the CPU and CI would pass its budget (see the design failures). The rows that want the drawn slave stay in signoff/pending, and `make extracted` records the lock bench on it.
+Every row of the specification has a plain ngspice deck in benches/, run by `signoff` at the four corners of the locked limits (tt, ss_hot, ss_cold, ff_cold) and over five fixed mismatch seeds where a row asks for them. Leaf cells are simulated from their xschem schematics with junction areas, and every `bpf` of the benches is the cell that signoff extracts from the drawing.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `lock` | a phase search on a held copy of the slave finds the integrator's start near lock, the whole IP then locks for 1.5 ms plus a 5 ms window while a 300 mV tone at fref passes the slave, and the held copy is set to the locked `gf - gtune` | f0 error, Q, THD, `vc` settling, loop time constant, power, PSRR, noise (DR) |
-| `pullin` | the integrator starts at either rail and the loop pulls in to 8 kHz over 15 ms | lock time, settled `vc` |
+| `lock` | a phase search on a held copy of the slave finds the integrator's start near lock, the whole IP starts from a supply ramp with `vc` held there, then locks for 2 ms plus a 5 ms window while a 300 mV tone at fref passes the slave, and the held copy is set to the locked `gf - gtune` | f0 error, Q, THD, `vc` settling, loop time constant, power, PSRR, noise (DR) |
+| `pullin` | the integrator starts at either rail and the loop pulls in to 8 kHz over 23 ms | lock time, settled `vc` |
 | `startup` | a 20 us supply ramp from zero | settling of `vcm` and every op-amp output common mode |
 | `stability` | one op-amp in the biquad's heaviest load | differential and common-mode phase margin, GBW, DC gain, noise |
 | `bpf` | the biquad alone with `gtune` set `vc` below the replica's `gf` | f0, Q |
 | `bias`, `vcshift`, `limiter`, `mrc`, `multiplier` | the leaf blocks alone | levels, window, driver impedance, delay, conductance, detector gain |
+| `model` | fits the Verilog-A model (model/timbel.va) to the block benches at the corner, then compares its slave f0 with the transistor biquad's across the `vc` window | `f0_err_pct` and every fitted parameter |
 
 The f0 and Q come from the project's Tcl measurement (scripts/bandpass.tcl), which the lock and bpf benches run as their post scripts. Its tests are in tests/ and run with `tclsh tests/run.tcl`. The broken inputs that the tests feed it are files in tests/cases, written by their generator there.
 
-Recorded runs that are too long for CI are make targets whose results stand in records/README.md: `make window` sweeps the `vc` window at every corner, `make injection` measures the ripple that the biquads inject into the gate drivers, `make supplytone` puts a 10 mV, 1 kHz tone on the supply of the running IP, and `make extracted` runs the lock bench on the drawn slave.
+Recorded runs that are too long for CI are make targets whose results stand in records/README.md: `make window` sweeps the `vc` window at every corner, `make injection` measures the ripple that the biquads inject into the gate drivers, `make supplytone` puts a 10 mV, 1 kHz tone on the supply of the running IP, `make pullin-ends` pulls in across the whole window, `make crossings` runs the blocks and the lock at the crossings of the specification's ranges, and `make model-sweep`, `make model-spectrum` and `make model-pullin` run the Verilog-A model. `make datasheet` runs the benches behind the datasheet's curves and draws them with gnuplot (doc/datasheet.rst).
 
 ## Using the repository
 
-The project needs the machine's EDA image: ngspice 45, xschem, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, tclsh with tcllib, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending with its reason.
+The project needs the machine's EDA image: ngspice 45, xschem, Magic, Netgen, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, tclsh with tcllib, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves into build/xschem and draws the layouts into build/gds |
+| `make` | netlists the xschem leaves into build/xschem, draws the layouts into build/gds and compiles the Verilog-A model into build/model |
 | `make sim` | runs the lock bench at typical and prints f0, Q and THD |
 | `make test` | runs the Tcl tests and `signoff run` on each configuration |
 

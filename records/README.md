@@ -30,6 +30,19 @@ The window covers 3 to 10 kHz with 10% to spare at every corner. The binding end
 
 With the integrator clamps lengthened from L 10 um to 100 um (design review case E1), `make window` gave the same window ends within 1 mV at every corner, and a clamp leak at -1 V of integrator output of 0.034, 2.87, 0.026 and 0.031 nA at tt, ss_hot, ss_cold and ff_cold. At 85 C the leak flows through the drain junction of the clamp that is off, so the longer channel hardly lowered it there.
 
+### With the steeper `vcshift`
+
+The tables above come from the `vcshift` with a 400 um degeneration resistor. With 267 um (design review case E1) the same bench at the four corners (`signoff sim signoff/timbel.toml vcshift`, the command that `make window` runs, on commit 1cd856a) gives the window below. Its ends are unchanged within 10 mV, the slope is a third steeper, and `vc` at -1 V of integrator output is within 15 mV of the low end, so the lock points all lie within 1 V of integrator output.
+
+| Corner | vc low (V) | vc high (V) | vc at -1 V and +1 V (V) | Slope (V/V) | Clamp current at -1 V (nA) |
+|---|---|---|---|---|---|
+| tt | 0.073 | 0.725 | 0.074, 0.719 | 0.396 | 0.43 |
+| ss_hot | 0.079 | 0.785 | 0.094, 0.725 | 0.382 | 0.78 |
+| ss_cold | 0.086 | 0.757 | 0.088, 0.745 | 0.401 | 0.024 |
+| ff_cold | 0.071 | 0.668 | 0.071, 0.666 | 0.408 | 0.16 |
+
+The clamp current at -1 V is now mostly the clamps' own subthreshold current, since their wells sit on the MRC well level. The 3 kHz lock points lie near -0.7 V, where it is much smaller.
+
 ## Charge injected into gtune (injection bench)
 
 The injection bench runs the master, the all-pass and the slave on the gate drivers of `bias` and `vcshift`, with the loop open. The integrator's outputs are held where `vc` sets the slave's f0 to the tone, from the `mrc` bench's f0 per volt at that corner, and a 300 mV tone passes the reference input and the slave. The bench reports the peak-to-peak ripple on `gtune`, on `gf` and on `vc` over the fifth millisecond, the slave's THD, and how far the first op-amp's outputs rise above the well at their peaks. Each row is one run of `signoff sim records/recorded.toml injection` at the corner and tone shown.
@@ -47,15 +60,73 @@ In the first cut, `gtune` was fed through 104 kOhm and held by 200 pF, and the s
 
 ## Supply tone (`make supplytone`)
 
-The supply-tone bench puts 10 mV at 1 kHz on the supply of the running IP, locked at 5 kHz with a 300 mV tone on the slave, and reports the output at the tone and at the two sidebands relative to the 10 mV, and the tone seen on `vc`. This run has not been made on the present netlist.
+The supply-tone bench puts 10 mV at 1 kHz on the supply of the running IP, locked at 5 kHz with a 300 mV tone on the slave, and reports the output at the tone and at the two sidebands relative to the 10 mV, and the tone seen on `vc`. It starts from a supply ramp, as the lock bench does. The figures below come from one run of `make supplytone` at tt with the netlists of commit 528f233, which the later commits leave unchanged. The output spectrum is taken over the last millisecond of the 12 ms run.
 
-## Lock on the drawn slave (`make extracted`)
+| Figure | Value |
+|---|---|
+| Output at 1 kHz, over the supply tone | -75.1 dB |
+| Lower sideband at 4 kHz, over the supply tone | -31.5 dB |
+| Upper sideband at 6 kHz, over the supply tone | -39.8 dB |
+| Output at 5 kHz, over 300 mV | -0.06 dB |
+| Tone on `vc` at 1 kHz (peak) | 0.122 mV |
 
-The lock bench with every `bpf` of the bench extracted from the drawn slave, at 3, 5 and 10 kHz at every corner. This run has not been made yet.
+The supply reaches the output mostly as sidebands of the signal, at -61.0 and -69.3 dBc for 10 mV of supply tone, and the tone on `vc` is 0.063% of its locked value of 0.195 V. The output at the tone itself lies 75 dB below it, since the schematic's two halves are exact mirrors.
+
+## Lock on the drawn slave
+
+The CI configuration simulates every `bpf` of its benches (the slave, the master and the held copy) as the cell extracted from the drawing, so the README's results table holds the drawn slave at every corner. Before that change, the lock bench ran at tt with the schematic and with the extracted `bpf`, three runs in parallel each (`signoff sim` at tt, 3, 5 and 10 kHz, on the working tree of commit 528f233).
+
+| fref (kHz) | f0 error (%), schematic and drawn | Q, schematic and drawn | THD (dBc), schematic and drawn | PSRR (dB), schematic and drawn | DR (dB), schematic and drawn |
+|---|---|---|---|---|---|
+| 3 | 0.79, 0.77 | 4.877, 4.883 | -61.3, -61.1 | 192, 49.4 | 56.10, 56.10 |
+| 5 | 0.73, 0.70 | 4.918, 4.924 | -57.4, -57.3 | not run, not run | not run, not run |
+| 10 | 0.65, 0.62 | 4.991, 4.999 | -55.1, -55.1 | 196, 50.8 | 60.71, 60.71 |
+
+The drawing moves f0 and Q by less than 0.03% and 0.2%. The schematic's supply rejection is set by numerical noise, as its halves are exact mirrors, while the drawing's small asymmetries give about 50 dB. The three runs took 332 CPU-seconds on the schematic and 458 on the drawn slave.
+
+## Pull-in across the window (`make pullin-ends`)
+
+The pull-in bench runs from the rail farthest from the lock point at the corner where that rail lies farthest in frequency: 3 kHz from the high rail at ff_cold, where the top of the window is near 21 kHz, and 10 kHz from the low rail at ss_hot, where its bottom is near 1.3 kHz. Each run starts the integrator at the rail and lasts 23 ms after its release. The figures come from one run of `make pullin-ends` on the schematic netlists of commit 528f233.
+
+| Corner | fref (kHz) | Rail | vc at start (V) | vc at 6 ms (V) | vc at 22.8 ms (V) | Lock within the run |
+|---|---|---|---|---|---|---|
+| ff_cold | 3 | high | 0.683 | 0.681 | 0.237 | no |
+| ss_hot | 10 | low | 0.080 | 0.091 | 0.555 | no |
+
+Both loops leave their rail and pull in, but neither has locked by the end of the run. The 3 kHz loop stays near the top of the window for 6 to 8 ms, and the 10 kHz loop creeps near the bottom for about 10 ms, because far from lock the master's output is small against the limiter's gain and offset (design review case C2). The specification asks for the lock time at 8 kHz only, where the loop locks within 17.5 ms from either rail at every corner.
 
 ## Crossings (`make crossings`)
 
-The block benches at the crossings of the specification's ranges (ss at -40 C and 3.6 V, ff at 85 C and 3.0 V, ff with wcs passives at -40 C and 3.6 V, ss with bcs passives at 85 C and 3.0 V), the lock bench at 3 and 10 kHz there, and the start-up bench with a 1 ms supply ramp at the four corners. These runs have not been made yet.
+The block benches at the crossings of the specification's ranges (ss_cold_high, ss at -40 C and 3.6 V; ff_hot_low, ff at 85 C and 3.0 V; ff_wcs, ff with wcs passives at -40 C and 3.6 V; ss_bcs, ss with bcs passives at 85 C and 3.0 V), the lock bench at 3 and 10 kHz there, and the start-up bench with a 1 ms supply ramp at the four corners. The figures below come from the commands of `make crossings` on commit 528f233 with the netlists of that commit. The `bias` bench first failed at every crossing with "argument out of range for divide", because the records configuration then set a 5 ms pseudo-transient for every operating point, under which its 3-point DC sweep gave one point. The configuration now leaves that setting to the benches that need it, and the `bias` rows come from its rerun.
+
+Every block works at every crossing, and no row is missed.
+
+| Bench | Figure | ss_cold_high | ff_hot_low | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|
+| bias | vcm (V), gf (V) | 2.597, 1.241 | 2.164, 1.128 | 2.597, 1.358 | 2.164, 1.016 |
+| bias | bias currents (uA) | 5.05 | 5.03 to 5.04 | 5.06 | 5.02 |
+| vcshift | window vc (V) | 0.088 to 0.799 | 0.064 to 0.657 | 0.087 to 0.810 | 0.065 to 0.647 |
+| vcshift | clamp current at -1 V (nA) | 0.013 | 1.82 | 0.16 | 0.78 |
+| limiter | swing over vc, delay (ns) | 1.06, 96 | 0.89, 87 | 1.07, 102 | 0.88, 83 |
+| mrc | beta (uA/V2) | 0.752 | 0.538 | 0.797 | 0.504 |
+| multiplier | gain (nA/V2) | 193 | 128 | 206 | 121 |
+| stability | differential, common-mode phase margin (deg) | 73.3, 72.2 | 61.0, 61.1 | 73.2, 71.7 | 60.8, 61.9 |
+| startup | settling after a 20 us ramp (us) | 50.7 | 36.6 | 52.1 | 35.3 |
+
+The lock bench at the crossings, schematic:
+
+| Crossing | fref (kHz) | f0 error (%) | Q | THD (dBc) | vc settled (%) | DR (dB) |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 3 | 0.50 | 4.73 | -62.8 | 0.41 | 56.6 |
+| ss_cold_high | 10 | 0.53 | 4.81 | -57.8 | 0.001 | 61.6 |
+| ff_hot_low | 3 | 1.19 | 4.99 | -54.8 | 0.19 | 55.6 |
+| ff_hot_low | 10 | 0.83 | 5.15 | -52.1 | 0.003 | 59.9 |
+| ff_wcs | 3 | 0.57 | 4.73 | -64.0 | 0.52 | 56.5 |
+| ff_wcs | 10 | 0.54 | 4.81 | -57.5 | 0.005 | 61.5 |
+| ss_bcs | 3 | 1.05 | 4.99 | -54.6 | 0.19 | 55.7 |
+| ss_bcs | 10 | 0.80 | 5.15 | -52.5 | 0.002 | 60.0 |
+
+With a 1 ms supply ramp the start-up bench reads 986.0 to 986.8 us at the four corners, counted from the start of the ramp. Since `vcm` follows the supply, every level comes within 50 mV of its final value as the ramp ends, and none stays in another state.
 
 ## Verilog-A model (`make model-sweep`, `make model-spectrum`, `make model-pullin`)
 
