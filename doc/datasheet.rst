@@ -105,17 +105,17 @@ Without mismatch, supply rejection comes only from the drawing's small asymmetri
 Curves
 ------
 
-The curves come from one run of ``make datasheet`` on commit DS_COMMIT, which runs the lock and pull-in benches at tt and the ``vcshift`` bench at every corner, with the drawn slave, and draws their data with gnuplot.
+The curves come from one run of ``make datasheet`` on commit 8f02a93, which runs the lock and pull-in benches at tt and the ``vcshift`` bench at every corner, with the drawn slave, and draws their data with gnuplot.
 
 .. figure:: datasheet_response.png
    :width: 640
 
-   Differential response of the held slave after lock to 3, 5 and 10 kHz (``make datasheet``, lock bench, tt). The held slave is a copy of the slave whose control voltage is set to the running IP's locked value. Its peak gain is DS_GAIN dB, and its centre frequency lies DS_F0 above the reference.
+   Differential response of the held slave after lock to 3, 5 and 10 kHz (``make datasheet``, lock bench, tt). The held slave is a copy of the slave whose control voltage is set to the running IP's locked value. Its peak gain is -0.32 to -0.19 dB, and its centre frequency lies 0.62% to 0.77% above the reference.
 
 .. figure:: datasheet_pullin.png
    :width: 640
 
-   The control voltage, averaged over each reference period, as the loop pulls in to 8 kHz from either integrator rail (``make datasheet``, pull-in bench, tt). The loop locks in DS_PULLIN.
+   The control voltage, averaged over each reference period, as the loop pulls in to 8 kHz from either integrator rail (``make datasheet``, pull-in bench, tt). The loop locks in 13.0 ms from the low rail and in 7.4 ms from the high rail.
 
 .. figure:: datasheet_window.png
    :width: 640
@@ -132,6 +132,6 @@ Met and pending
 
 Only a last line of SIGNOFF PASS from the sign-off command is signed off. In the CI run the drawn slave's configuration ended in SIGNOFF PASS, with DRC and LVS clean and its Q met on the extracted biquad. The configuration of the whole IP ended in SIGNOFF OPEN, which means that every row it missed stands in the pending list with its reason.
 
-Every row of the specification is met at every corner on the drawn slave except supply rejection across the mismatch run. There the input's common mode follows ``vcm``, and with it 0.72 V per volt of supply, and the mismatch of the input MRC units turns it into a differential signal that the filter passes at its centre frequency. The five samples read 24.1 to 41.7 dB at 3 and 10 kHz against 40 dB. A user who drives the inputs from a common mode that is quiet against the supply avoids most of it, since on one sample the rejection rose from 26.8 to 58 dB that way in a design run.
+Every row of the specification is met at every corner on the drawn slave except supply rejection across the mismatch run, where the five samples read 24.1 to 41.7 dB at 3 and 10 kHz against 40 dB. The first op-amp's input offset stands as a DC level of up to about 90 mV inside the biquad at the low control voltages of 3 kHz, and supply ripple modulates the MRC units' conductance, because their gate levels follow the channels' common mode at only about half its ripple near the centre frequency. The filter then passes the product at its centre frequency. Gate levels made from ``vcm`` would clear the row in simulation with ideal sources, and they are not built.
 
 The pull-in time is specified at 8 kHz. Across the whole window the loop is slower far from lock: 3 kHz from the high rail at ff_cold and 10 kHz from the low rail at ss_hot were still pulling in at the end of 23 ms runs (Recorded runs, section Pull-in across the window). In a mismatch run the held copy that measures f0, Q, supply rejection and noise carries its own mismatch, so it stands for a slave with the same spread rather than for the running slave itself.

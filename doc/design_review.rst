@@ -131,7 +131,7 @@ The first cut was read as a review reads a design, from its netlists, benches, r
    * - C5
      - Supply rejection with mismatch read 28.9 to 40.3 dB.
      - blocks psrr_mismatch
-     - Analysed, not fixed. On a sample that read 26.8 dB at 3 kHz the rejection was worst at f0, and with the signal source's common mode taken from a quiet source instead of ``vcm`` it read 58 dB there (design runs of the held copy's supply sweep). So the path is the input's common mode, which follows ``vcm`` and with it 0.72 V per volt of supply, turned differential by the mismatch of the input MRC units and passed by the filter at f0. A fix is a ``vcm`` that does not follow the supply, or better matched input units, and neither is built.
+     - Analysed, not fixed. On the worst sample (tt, 3 kHz, 25.5 dB on the schematic) the held copy's supply analysis was split by setting one group of devices at a time back to its nominal model. The first op-amp's input pair removes 71% of the output at f0 and the MRC units at most 4% each, so an earlier guess that the input MRC units convert the input's common mode was wrong. The pair's threshold mismatch is an offset, which the MRC network raises to 90 mV of DC on the first op-amp's outputs at the low ``vc`` of 3 kHz. Supply ripple then modulates the MRC units' conductance and turns that DC into a signal, because ``gf``, ``gtune`` and the well follow the channels' common mode at only about half its ripple and 40 degrees behind at f0. With ideal gates on ``vcm`` the failing samples read 48 to 64 dB. The fix is a change of how the gate levels are made, and three block changes that stopped short of it missed (see the design failures).
      - Row psrr_mismatch (24.1 to 41.7 dB over five samples at 3 and 10 kHz on the drawn slave, design run of the CI configuration).
    * - C6
      - f0 with mismatch read 0.31% to 5.7%.

@@ -156,3 +156,8 @@ Looser time steps for the CI budget
 -----------------------------------
 
 Two cuts of the simulation effort were tried to bring CI under its budget, and both were dropped. A relative tolerance of 1e-3 instead of 1e-4 let cold pull-in runs stop with "timestep too small", and a largest step of a fiftieth of the reference period instead of a hundredth did the same to a cold 10 kHz lock run (design runs). The benches keep the finer settings.
+
+Supply rejection with mismatch
+------------------------------
+
+Across the five mismatch samples supply rejection read 24.1 to 41.7 dB against 40 dB (design run of the CI configuration). On the worst schematic sample, 25.5 dB at tt and 3 kHz, the held copy's supply analysis was cut down to an 8 s deck, and groups of devices were set back to their nominal models one at a time. The first op-amp's input pair removed 71% of the output at f0, its common-mode feedback pair 30%, and each MRC cell at most 4%. The pair's offset appears as 90 mV of DC on the first op-amp's outputs, because each MRC unit loads its summing node with the sum of its devices' conductances but feeds back only their difference, which is small at the low ``vc`` of 3 kHz. Supply ripple then moves the channels' common mode by 0.71 V per volt, while ``gf`` and ``gtune`` move by 0.35 V per volt about 40 degrees behind, since the ``gf`` replica's 17 pF on its 20 nA diode puts a pole near f0. The MRC units' conductance so follows the supply and modulates the DC into a signal at f0. Three block changes were tried on that deck. With the replica's capacitors on ``vcm`` instead of vss the sample read 24.5 dB, with ``vcshift``'s bias current also held quiet 27.3 dB, and with a cascode on the first op-amp's pair, which cut the pair's drain ripple from 0.41 to 0.02 V per volt, 25.3 dB. Ideal gate levels that follow ``vcm`` gave 48 to 64 dB on the five failing cases of the schematic run, and with the wells on ``vcm`` as well 58 to 64 dB. The fix is gate and well levels made from ``vcm`` rather than from the divider and the replica, with a ``gtune`` whose distance from ``gf`` holds against the supply, which changes the plan and is not built.
