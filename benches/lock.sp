@@ -155,7 +155,7 @@ alterparam held = 0
 reset
 
 * lock transient
-save v(xip.gf) v(xip.gtune) v(outp) v(outn) i(vdd)
+save v(xip.gf) v(xip.gtune) v(outp) v(outn) v(sp) v(sn) i(vdd)
 * A transient that fails leaves no time vector, so the end time stays zero.
 setplot const
 let tend = 0
@@ -209,8 +209,8 @@ if e1 > 1e-3*vclock
   end
 end
 
-* running slave THD and supply power over the last period
-fourier $&fref v(outp,outn)
+* running slave THD, phase and supply power over the last period
+fourier $&fref v(outp,outn) v(sp,sn)
 let thd_db = 20*log10(thd11/100)
 echo "thd_db = $&thd_db"
 let harmonics = fourier11[1]
@@ -218,6 +218,10 @@ let hd2_db = 20*log10(harmonics[2]/harmonics[1])
 let hd3_db = 20*log10(harmonics[3]/harmonics[1])
 echo "hd2_db = $&hd2_db"
 echo "hd3_db = $&hd3_db"
+let output_phases = fourier11[2]
+let source_phases = fourier12[2]
+let running_phase = (output_phases[1] - source_phases[1])*pi/180
+set runningphase = $&running_phase
 let tp0 = tstop - period
 meas tran vcripple pp vcnode from=$&tp0 to=$&tstop
 let vc_ripple_pct = 100*vcripple/vclock
@@ -256,6 +260,26 @@ else
   echo "held copy at another control voltage than the running IP"
   quit 0
 end
+
+* The running slave's phase at fref against the held copy's gives the centre
+* of the running slave for its 300 mV tone, which the post script works out.
+* It moves from the held copy's f0 by the slave's large-signal shift and, with
+* mismatch, by the mismatch between the two slaves.
+let kref = 200
+if abs(real(frequency[kref])/fref - 1) > 1e-6
+  echo "the held sweep has no point at fref"
+  quit 1
+end
+let phase_shift = $runningphase - ph(h[kref])
+while phase_shift > pi
+  let phase_shift = phase_shift - 2*pi
+end
+while phase_shift < -pi
+  let phase_shift = phase_shift + 2*pi
+end
+let phase_shift_deg = phase_shift*180/pi
+echo "running_phase_shift_deg = $&phase_shift_deg"
+echo "phase_shift_rad $&phase_shift" > running_phase.txt
 if extras < 0.5
   quit 0
 end

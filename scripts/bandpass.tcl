@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide bandpass 1.0
 
 namespace eval bandpass {
-    namespace export read_sweep measure measure_file is_number
+    namespace export read_sweep measure measure_file is_number shifted_f0
     variable min_points 20
     # Half power
     variable edge_db [expr {10.0 * log10(2.0)}]
@@ -153,3 +153,24 @@ proc bandpass::measure_file {path} {
         error "$path: $message"
     }
 }
+
+# Centre frequency of a second biquad of the same Q whose phase at fref lies
+# phase_shift radians from that of a biquad centred on f0. The phase of a
+# bandpass at fref is -atan(q*(fref/f0 - f0/fref)) about its centre value.
+proc bandpass::shifted_f0 {f0 q fref phase_shift} {
+    foreach {name value} [list f0 $f0 q $q fref $fref] {
+        if {![is_number $value] || $value <= 0.0} {
+            error "$name is \"$value\", not a positive number"
+        }
+    }
+    if {![is_number $phase_shift]} {
+        error "phase shift is \"$phase_shift\", not a number"
+    }
+    set phase [expr {-atan($q * ($fref / $f0 - $f0 / $fref)) + $phase_shift}]
+    if {abs($phase) >= acos(-1.0) / 2.0} {
+        error "phase of [format %.3f $phase] rad at fref lies outside the passband's half turn"
+    }
+    set detune [expr {-tan($phase) / $q}]
+    expr {$fref * (sqrt($detune * $detune + 4.0) - $detune) / 2.0}
+}
+

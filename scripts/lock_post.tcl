@@ -1,4 +1,5 @@
-# Figures of the lock bench from the slave's held AC sweep
+# Figures of the lock bench from the slave's held AC sweep, and the running
+# slave's centre for its 300 mV tone from its phase against the held copy's
 
 source [file join [file dirname [file normalize [info script]]] bandpass.tcl]
 
@@ -14,11 +15,28 @@ proc lock_figures {} {
     }
     set result [bandpass::measure_file [file join $::env(SIGNOFF_DIR) held_ac.txt]]
     set f0 [dict get $result f0_hz]
+    set q [dict get $result q]
+    set running_f0 [bandpass::shifted_f0 $f0 $q $fref [phase_shift [file join $::env(SIGNOFF_DIR) running_phase.txt]]]
     list \
         f0_hz %.2f $f0 \
-        q %.4f [dict get $result q] \
+        q %.4f $q \
         f0_err_pct %.4f [expr {abs(100.0 * ($f0 - $fref) / $fref)}] \
-        gain_db %.4f [dict get $result gain_db]
+        gain_db %.4f [dict get $result gain_db] \
+        running_f0_hz %.2f $running_f0
+}
+
+# The running slave's phase at fref against the held copy's, one line that
+# the lock bench writes
+proc phase_shift {path} {
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot open"
+    }
+    set text [string trim [read $channel]]
+    close $channel
+    if {![regexp {^phase_shift_rad (\S+)$} $text -> value] || ![bandpass::is_number $value]} {
+        error "$path: expected one line \"phase_shift_rad NUMBER\", read \"$text\""
+    }
+    return $value
 }
 
 # Nothing is printed until every figure is known. Fixed point keeps a tiny

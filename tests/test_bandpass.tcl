@@ -189,20 +189,76 @@ test "no upper -3 dB point" {
     expect_error "*no_high_edge.txt: no -3 dB point above*" {bandpass::measure_file $path}
 }
 
-test "lock_post prints the four figures" {
+# Phase of one biquad at a frequency, in radians
+proc phase_at {f0 q frequency} {
+    lassign [response [list $f0 $q 1.0] $frequency] real imag
+    expr {atan2($imag, $real)}
+}
+
+test "shifted f0 from the phase of another biquad" {
+    foreach {held actual q fref} {5050.0 5120.0 5.0 5000.0 3010.0 2950.0 4.7 3000.0 10060.0 10060.0 5.1 10000.0} {
+        set shift [expr {[phase_at $actual $q $fref] - [phase_at $held $q $fref]}]
+        expect_near "f0 of $actual Hz" [bandpass::shifted_f0 $held $q $fref $shift] $actual 1e-9
+    }
+}
+
+test "shifted f0 beyond the passband" {
+    expect_error "*outside the passband*" {bandpass::shifted_f0 5000.0 5.0 5000.0 1.6}
+    expect_error "*phase shift is \"nan\"*" {bandpass::shifted_f0 5000.0 5.0 5000.0 nan}
+}
+
+test "lock_post prints the five figures" {
     set run [file join $scratch run_good]
     write_case run_good/held_ac.txt $reference
+    write_case run_good/running_phase.txt "phase_shift_rad 0\n"
     lassign [run_post $lock_post $run 5000] status stdout stderr
     expect_equal "exit status" $status 0
     expect_equal stderr $stderr ""
     set figures [figures_of $stdout]
-    expect_equal "figure names" [dict keys $figures] {f0_hz q f0_err_pct gain_db}
+    expect_equal "figure names" [dict keys $figures] {f0_hz q f0_err_pct gain_db running_f0_hz}
+    expect_near running_f0_hz [dict get $figures running_f0_hz] [dict get $figures f0_hz] 1e-6
     set f0 [dict get $figures f0_hz]
     expect_near f0_hz $f0 4700.0 0.001
     expect_near q [dict get $figures q] 5.0 0.01
     expect_near f0_err_pct [dict get $figures f0_err_pct] [expr {100.0 * abs($f0 - 5000.0) / 5000.0}] 0.0001
     expect_near f0_err_pct [dict get $figures f0_err_pct] 6.0 0.02
     expect_near gain [expr {10.0 ** ([dict get $figures gain_db] / 20.0)}] 1.0 0.001
+}
+
+test "lock_post takes the running slave's centre from its phase" {
+    set run [file join $scratch run_shifted]
+    write_case run_shifted/held_ac.txt $reference
+    set shift [expr {[phase_at 4800.0 5.0 5000.0] - [phase_at 4700.0 5.0 5000.0]}]
+    write_case run_shifted/running_phase.txt [format "phase_shift_rad %.9e\n" $shift]
+    lassign [run_post $lock_post $run 5000] status stdout stderr
+    expect_equal "exit status" $status 0
+    set figures [figures_of $stdout]
+    expect_near f0_hz [dict get $figures f0_hz] 4700.0 0.001
+    expect_near running_f0_hz [dict get $figures running_f0_hz] 4800.0 0.001
+    expect_near f0_err_pct [dict get $figures f0_err_pct] 6.0 0.02
+}
+
+test "lock_post fails without the running slave's phase" {
+    set run [file join $scratch run_no_phase]
+    write_case run_no_phase/held_ac.txt $reference
+    lassign [run_post $lock_post $run 5000] status stdout stderr
+    if {$status == 0} {
+        error "exit status 0"
+    }
+    expect_equal stdout $stdout ""
+    expect_error "*running_phase.txt: cannot open*" {error $stderr}
+}
+
+test "lock_post fails on a garbled phase" {
+    set run [file join $scratch run_garbled_phase]
+    write_case run_garbled_phase/held_ac.txt $reference
+    write_case run_garbled_phase/running_phase.txt [read_text [file join $cases garbled_phase.txt]]
+    lassign [run_post $lock_post $run 5000] status stdout stderr
+    if {$status == 0} {
+        error "exit status 0"
+    }
+    expect_equal stdout $stdout ""
+    expect_error "*running_phase.txt: expected one line*0.0x12*" {error $stderr}
 }
 
 test "lock_post fails without SIGNOFF_FREF" {
@@ -219,6 +275,7 @@ test "lock_post fails without SIGNOFF_FREF" {
 test "lock_post fails on a broken file" {
     set run [file join $scratch run_broken]
     write_case run_broken/held_ac.txt [string range $reference 0 end-20]
+    write_case run_broken/running_phase.txt "phase_shift_rad 0\n"
     lassign [run_post $lock_post $run 5000] status stdout stderr
     if {$status == 0} {
         error "exit status 0"

@@ -62,6 +62,7 @@ proc broken_cases {} {
     lappend cases zero_frequency.txt \
         " 0.00000000e+00  0.00000000e+00  0.00000000e+00 \n$reference"
     lappend cases empty.txt ""
+    lappend cases garbled_phase.txt "phase_shift_rad 0.0x12\n"
     return $cases
 }
 

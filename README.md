@@ -127,7 +127,7 @@ Every row of the specification has a plain ngspice deck in benches/, run by `sig
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `lock` | a phase search on a held copy of the slave finds the integrator's start near lock, the whole IP starts from a supply ramp with `vc` held there, then locks for 2 ms plus a 5 ms window while a 300 mV tone at fref passes the slave, and the held copy is set to the locked `gf - gtune` | f0 error, Q, THD, `vc` settling, loop time constant, power, PSRR, noise (DR) |
+| `lock` | a phase search on a held copy of the slave finds the integrator's start near lock, the whole IP starts from a supply ramp with `vc` held there, then locks for 2 ms plus a 5 ms window while a 300 mV tone at fref passes the slave, and the held copy is set to the locked `gf - gtune` | f0 error, Q, THD, `vc` settling, loop time constant, power, PSRR, noise (DR), the running slave's centre for its 300 mV tone |
 | `pullin` | the integrator starts at either rail and the loop pulls in to 8 kHz over 23 ms | lock time, settled `vc` |
 | `startup` | a 20 us supply ramp from zero | settling of `vcm` and every op-amp output common mode |
 | `stability` | one op-amp in the biquad's heaviest load | differential and common-mode phase margin, GBW, DC gain, noise |

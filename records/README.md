@@ -95,6 +95,22 @@ The pull-in bench runs from the rail farthest from the lock point at the corner 
 
 Both loops leave their rail and pull in, but neither has locked by the end of the run. The 3 kHz loop stays near the top of the window for 6 to 8 ms, and the 10 kHz loop creeps near the bottom for about 10 ms, because far from lock the master's output is small against the limiter's gain and offset (design review case C2). The specification asks for the lock time at 8 kHz only, where the loop locks within 17.5 ms from either rail at every corner.
 
+## Running slave against the held copy
+
+The lock bench measures f0, Q, supply rejection and noise on a held copy of the slave, and it also compares the running slave's phase at fref, from the Fourier transform of its output and its source over the last period, with the held copy's. The post script turns that phase difference into `running_f0_hz`, the centre of a biquad of the held copy's Q with that phase at fref. The runs below are design runs of `signoff sim signoff/timbel.toml lock` at tt on the drawn slave, on the working tree after commit a3f6506, with the signal's amplitude and phase changed in a copy of the deck where the table says so.
+
+| fref (kHz) | Signal | Held copy's f0 (Hz) | Phase difference (deg) | Running slave's centre (Hz) |
+|---|---|---|---|---|
+| 3 | 300 mV, 30 degrees after the reference | 3023.05 | -4.686 | 2997.80 |
+| 3 | 300 mV, 120 degrees after the reference | 3023.05 | -4.689 | 2997.78 |
+| 3 | 30 mV, 30 degrees after the reference | 3023.05 | -0.089 | 3022.57 |
+| 10 | 300 mV, 120 degrees after the reference | 10062.24 | -3.360 | 10003.31 |
+| 10 | 30 mV, 30 degrees after the reference | 10062.22 | -0.451 | 10054.27 |
+
+At 300 mV the running slave's centre lies 0.6% to 0.8% below its small-signal f0, and the shift does not depend on the signal's phase against the reference, so it comes from the signal's amplitude rather than from the control voltage's ripple. With a 30 mV signal the two measurements agree within 0.08%.
+
+In the five mismatch samples at 3 kHz (300 mV, 30 degrees), the running slave's centre against the held copy's f0 read -0.66%, +0.19%, -1.38%, -0.57% and -0.65%, against -0.84% without mismatch. Beyond the amplitude's shift, the running slave so lies 0.55% below to 1.03% above the held copy, which carries its own mismatch (design review case E3).
+
 ## Crossings (`make crossings`)
 
 The block benches at the crossings of the specification's ranges (ss_cold_high, ss at -40 C and 3.6 V; ff_hot_low, ff at 85 C and 3.0 V; ff_wcs, ff with wcs passives at -40 C and 3.6 V; ss_bcs, ss with bcs passives at 85 C and 3.0 V), the lock bench at 3 and 10 kHz there, and the start-up bench with a 1 ms supply ramp at the four corners. The figures below come from the commands of `make crossings` on commit 528f233 with the netlists of that commit. The `bias` bench first failed at every crossing with "argument out of range for divide", because the records configuration then set a 5 ms pseudo-transient for every operating point, under which its 3-point DC sweep gave one point. The configuration now leaves that setting to the benches that need it, and the `bias` rows come from its rerun.
