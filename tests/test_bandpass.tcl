@@ -77,6 +77,16 @@ proc run_post {script run_folder fref} {
     list $status [read_text $stdout_path] [read_text $stderr_path]
 }
 
+# A post script that must fail, print nothing and say why on stderr
+proc expect_post_failure {script run_folder fref pattern} {
+    lassign [run_post $script $run_folder $fref] status stdout stderr
+    if {$status == 0} {
+        error "exit status 0"
+    }
+    expect_equal stdout $stdout ""
+    expect_error $pattern {error $stderr}
+}
+
 # Figures that a post script printed, each "name = number"
 proc figures_of {stdout} {
     set figures {}
@@ -241,47 +251,27 @@ test "lock_post takes the running slave's centre from its phase" {
 test "lock_post fails without the running slave's phase" {
     set run [file join $scratch run_no_phase]
     write_case run_no_phase/held_ac.txt $reference
-    lassign [run_post $lock_post $run 5000] status stdout stderr
-    if {$status == 0} {
-        error "exit status 0"
-    }
-    expect_equal stdout $stdout ""
-    expect_error "*running_phase.txt: cannot open*" {error $stderr}
+    expect_post_failure $lock_post $run 5000 "*running_phase.txt: cannot open*"
 }
 
 test "lock_post fails on a garbled phase" {
     set run [file join $scratch run_garbled_phase]
     write_case run_garbled_phase/held_ac.txt $reference
     write_case run_garbled_phase/running_phase.txt [read_text [file join $cases garbled_phase.txt]]
-    lassign [run_post $lock_post $run 5000] status stdout stderr
-    if {$status == 0} {
-        error "exit status 0"
-    }
-    expect_equal stdout $stdout ""
-    expect_error "*running_phase.txt: expected one line*0.0x12*" {error $stderr}
+    expect_post_failure $lock_post $run 5000 "*running_phase.txt: expected one line*0.0x12*"
 }
 
 test "lock_post fails without SIGNOFF_FREF" {
     set run [file join $scratch run_good]
     write_case run_good/held_ac.txt $reference
-    lassign [run_post $lock_post $run ""] status stdout stderr
-    if {$status == 0} {
-        error "exit status 0"
-    }
-    expect_equal stdout $stdout ""
-    expect_error "*SIGNOFF_FREF is not set*" {error $stderr}
+    expect_post_failure $lock_post $run "" "*SIGNOFF_FREF is not set*"
 }
 
 test "lock_post fails on a broken file" {
     set run [file join $scratch run_broken]
     write_case run_broken/held_ac.txt [string range $reference 0 end-20]
     write_case run_broken/running_phase.txt "phase_shift_rad 0\n"
-    lassign [run_post $lock_post $run 5000] status stdout stderr
-    if {$status == 0} {
-        error "exit status 0"
-    }
-    expect_equal stdout $stdout ""
-    expect_error "*held_ac.txt line *truncated*" {error $stderr}
+    expect_post_failure $lock_post $run 5000 "*held_ac.txt line *truncated*"
 }
 
 test "bpf_post prints f0, Q and gain" {
@@ -300,12 +290,7 @@ test "bpf_post prints f0, Q and gain" {
 test "bpf_post fails on a garbled file" {
     set run [file join $scratch run_bpf_garbled]
     write_case run_bpf_garbled/bpf_ac.txt [read_text [file join $cases garbled.txt]]
-    lassign [run_post $bpf_post $run ""] status stdout stderr
-    if {$status == 0} {
-        error "exit status 0"
-    }
-    expect_equal stdout $stdout ""
-    expect_error "*bpf_ac.txt line 120:*not a number*" {error $stderr}
+    expect_post_failure $bpf_post $run "" "*bpf_ac.txt line 120:*not a number*"
 }
 
 file delete -force $scratch
