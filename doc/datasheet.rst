@@ -73,7 +73,7 @@ The corners are those of the specification. At tt the process is typical at 3.3 
 Results
 -------
 
-Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a clean clone of commit CI_COMMIT). In that run every ``bpf`` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics. Each figure is the worst value over the row's corners, reference frequencies and mismatch samples, with where it occurred.
+Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a clean clone of commit 2493aa2). In that run every ``bpf`` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics. Each figure is the worst value over the row's corners, reference frequencies and mismatch samples, with where it occurred.
 
 .. csv-table::
    :header: "Row", "Limit", "Figure", "Source", "Run", "Status"
@@ -85,7 +85,7 @@ Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a 
    "Locked slave f0 error across the mismatch run", "at most 3%", "1.49% (tt, 3 kHz, sample 3)", "drawn slave", "CI run", "met"
    "Locked slave Q, lower bound", "at least 4.25", "4.73 (ff_cold, 3 kHz)", "drawn slave", "CI run", "met"
    "Locked slave Q, upper bound", "at most 5.75", "5.14 (ss_hot, 10 kHz)", "drawn slave", "CI run", "met"
-   "Slave biquad Q at vc of 0.2 V and 0.5 V, the block alone", "4.25 to 5.75", "Q_DRAWN", "drawn slave", "CI run, bpf configuration", "met"
+   "Slave biquad Q at vc of 0.2 V and 0.5 V, the block alone", "4.25 to 5.75", "4.80 to 5.12", "drawn slave", "CI run, bpf configuration", "met"
    "Lock within 1% of final vc from either integrator rail, 8 kHz", "at most 20 ms", "17.5 ms (ss_hot, low rail)", "drawn slave", "CI run", "met"
    "Period-averaged vc over the last 5 ms of a pull-in", "at most 1%", "0.12% (ss_hot, low rail)", "drawn slave", "CI run", "met"
    "Period-averaged vc over the last 5 ms of the lock run", "at most 1%", "0.44% (ss_cold, 3 kHz)", "drawn slave", "CI run", "met"
@@ -100,7 +100,7 @@ Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a 
    "Start-up of vcm and every op-amp output common mode to within 50 mV", "at most 1000 us", "46.9 us (ss_hot)", "drawn slave", "CI run", "met"
    "Model's slave f0 against the transistors', over the vc window", "at most 3%", "0.83% (ss_hot)", "model", "CI run", "met"
 
-Without mismatch, supply rejection comes only from the drawing's small asymmetries, so the mismatch row says how the IP will behave beside the microcontroller's logic. The centre frequencies above are small-signal figures of the held slave. For a 300 mV tone the running slave's centre lies 0.6% to 0.8% lower at tt, so a large signal at the reference frequency sits nearer the centre than a small one (Recorded runs, section Running slave against the held copy).
+Without mismatch, supply rejection comes only from the drawing's small asymmetries, so the mismatch row says how the IP will behave beside the microcontroller's logic. The centre frequencies above are small-signal figures of the held slave. For a 300 mV tone the running slave's centre lies 0.5% to 1.0% lower, within 0.12% of the reference at every corner, so a large signal at the reference frequency sits nearer the centre than a small one (CI run, ``running_f0_hz`` in the lock runs).
 
 Curves
 ------
@@ -134,4 +134,4 @@ Only a last line of SIGNOFF PASS from the sign-off command is signed off. In the
 
 Every row of the specification is met at every corner on the drawn slave except supply rejection across the mismatch run, where the five samples read 24.1 to 41.7 dB at 3 and 10 kHz against 40 dB. The first op-amp's input offset stands as a DC level of up to about 90 mV inside the biquad at the low control voltages of 3 kHz, and supply ripple modulates the MRC units' conductance, because their gate levels follow the channels' common mode at only about half its ripple near the centre frequency. The filter then passes the product at its centre frequency. Gate levels made from ``vcm`` would clear the row in simulation with ideal sources, and they are not built.
 
-The pull-in time is specified at 8 kHz. Across the whole window the loop is slower far from lock: 3 kHz from the high rail at ff_cold and 10 kHz from the low rail at ss_hot were still pulling in at the end of 23 ms runs (Recorded runs, section Pull-in across the window). In a mismatch run the held copy that measures f0, Q, supply rejection and noise carries its own mismatch, so it stands for a slave with the same spread rather than for the running slave itself. The running slave's phase at the reference, against the held copy's, puts the running slave's own f0 error at 0.52% to 1.41% in the five samples at 3 kHz, against the held copies' 0.35% to 1.49% (design runs, Recorded runs, section Running slave against the held copy).
+The pull-in time is specified at 8 kHz. Across the whole window the loop is slower far from lock: 3 kHz from the high rail at ff_cold and 10 kHz from the low rail at ss_hot were still pulling in at the end of 23 ms runs (Recorded runs, section Pull-in across the window). In a mismatch run the held copy that measures f0, Q, supply rejection and noise carries its own mismatch, so it stands for a slave with the same spread rather than for the running slave itself. The running slave's phase at the reference, against the held copy's, puts the running slave's own f0 error at 0.52% to 1.42% in the fifteen samples, against the held copies' 0.35% to 1.49% (CI run, and Recorded runs, section Running slave against the held copy).

@@ -206,5 +206,5 @@ The wells on their own level, the gate drivers and the new measurement of the lo
    * - E3
      - The held copy has its own ``gtune`` driver and its own mismatch draws, so in the mismatch run it measures another slave than the running one. The driver's offset alone is about 1.8 mV sigma, about 2% of f0 at 3 kHz.
      - costs f0_mismatch margin
-     - Not fixed, and estimated. The bench matches ``gf - gtune`` at the held slave's gate nodes, which removes the driver's offset, but not the held slave's own MRC mismatch. Measuring the running slave with its integrator held was tried and dropped, because its operating point did not converge (see the design failures). The lock bench now also compares the running slave's phase at fref with the held copy's. At tt and 3 kHz without mismatch the running slave's centre for its 300 mV tone lies 0.84% below the held copy's f0, the same for a tone 90 degrees later, and 0.02% below with a 30 mV tone, so the shift comes from the tone's amplitude. Beyond that shift, the running slave lay from 0.55% below to 1.03% above the held copy in the five samples at 3 kHz, which would put the running slave's own f0 error at 0.52% to 1.41% against the held copies' 0.35% to 1.49% (design runs of the lock bench).
+     - Not fixed, and estimated. The bench matches ``gf - gtune`` at the held slave's gate nodes, which removes the driver's offset, but not the held slave's own MRC mismatch. Measuring the running slave with its integrator held was tried and dropped, because its operating point did not converge (see the design failures). The lock bench now also compares the running slave's phase at fref with the held copy's. At tt and 3 kHz without mismatch the running slave's centre for its 300 mV tone lies 0.84% below the held copy's f0, the same for a tone 90 degrees later, and 0.02% below with a 30 mV tone, so the shift comes from the tone's amplitude. Beyond that shift, the running slave lay from 0.55% below to 1.03% above the held copy in the fifteen samples at 3, 5 and 10 kHz, which would put the running slave's own f0 error at 0.52% to 1.42% against the held copies' 0.35% to 1.49% (CI run, ``running_f0_hz`` in the lock runs).
      - Row f0_mismatch on the drawn slave.

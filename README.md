@@ -27,7 +27,7 @@ The filter is a fully balanced TQE bandpass biquad whose resistors are MRC cells
 
 ## Results
 
-The tables below come from one run of `.ci/run` on a clean clone of commit CI_COMMIT (8 cores). Every `bpf` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics, which signoff's table calls "on the schematic". The first table is signoff's spec/table.md of signoff/timbel.toml, and signoff/pending gives each open row's reason and best figure. signoff/bpf.toml, which signs off the drawn slave on its own, ended in SIGNOFF PASS in the same run, and signoff/timbel.toml ended in SIGNOFF OPEN, with supply rejection across the mismatch run the one row missed. Only SIGNOFF PASS is signed off.
+The tables below come from one run of `.ci/run` on a clean clone of commit 2493aa2 (8 cores). Every `bpf` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics, which signoff's table calls "on the schematic". The first table is signoff's spec/table.md of signoff/timbel.toml, and signoff/pending gives each open row's reason and best figure. signoff/bpf.toml, which signs off the drawn slave on its own, ended in SIGNOFF PASS in the same run, and signoff/timbel.toml ended in SIGNOFF OPEN, with supply rejection across the mismatch run the one row missed. The stretch row psrr_10k, which gates nothing, missed its 55 dB at 49.8 dB. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,37 +51,37 @@ The tables below come from one run of `.ci/run` on a clean clone of commit CI_CO
 | Time from the supply ramp until vcm and every op-amp output common mode are within 50 mV of final (transistors) | at most 1000 | 46.872 | us | ss_hot | 39.426 | 46.872 | met on the schematic |
 | Verilog-A model's slave f0 against the transistors', worst over the control voltage window | at most 3 | 0.8321 | % | ss_hot | 0.1932 | 0.8321 | met on the schematic |
 
-The lock bench's figures from that run follow, per corner, reference frequency and mismatch sample. f0 error, Q, supply rejection and noise come from the held slave copy, THD, settling and power from the running IP. The bench measures supply rejection and noise at 3 and 10 kHz only.
+The lock bench's figures from that run follow, per corner, reference frequency and mismatch sample. f0 error, Q, supply rejection and noise come from the held slave copy, and THD, settling and power from the running IP. The centre for the tone is the running slave's centre for its 300 mV tone, from its phase at fref against the held copy's, as a signed difference from fref. The bench measures supply rejection and noise at 3 and 10 kHz only.
 
-| Corner | fref (kHz) | Sample | f0 error (%) | Q | THD (dBc) | vc settled (%) | PSRR (dB) | DR (dB) | Power (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 |  | 0.77 | 4.88 | -61.1 | 0.268 | 49.4 | 56.1 | 2.11 |
-| tt | 3 | 1 | 0.35 | 4.98 | -57.0 | 0.293 | 33.3 | 56.0 | 2.11 |
-| tt | 3 | 2 | 0.38 | 5.17 | -58.8 | 0.256 | 24.1 | 55.4 | 2.11 |
-| tt | 3 | 3 | 1.49 | 4.60 | -47.7 | 0.224 | 26.4 | 56.4 | 2.11 |
-| tt | 3 | 4 | 0.86 | 5.00 | -56.2 | 0.279 | 24.2 | 55.8 | 2.11 |
-| tt | 3 | 5 | 0.48 | 4.71 | -51.3 | 0.324 | 29.5 | 56.2 | 2.08 |
-| tt | 5 |  | 0.70 | 4.92 | -57.3 | 0.028 |  |  | 2.12 |
-| tt | 5 | 1 | 0.40 | 4.99 | -56.2 | 0.031 |  |  | 2.12 |
-| tt | 5 | 2 | 0.84 | 4.90 | -56.6 | 0.029 |  |  | 2.12 |
-| tt | 5 | 3 | 1.20 | 4.74 | -51.4 | 0.041 |  |  | 2.11 |
-| tt | 5 | 4 | 0.99 | 4.91 | -56.1 | 0.032 |  |  | 2.12 |
-| tt | 5 | 5 | 0.57 | 4.77 | -55.2 | 0.034 |  |  | 2.09 |
-| tt | 10 |  | 0.62 | 5.00 | -55.1 | 0.001 | 50.8 | 60.7 | 2.14 |
-| tt | 10 | 1 | 0.42 | 5.03 | -54.7 | 0.001 | 41.7 | 60.7 | 2.14 |
-| tt | 10 | 2 | 0.65 | 4.97 | -54.9 | 0.001 | 32.7 | 60.7 | 2.14 |
-| tt | 10 | 3 | 0.95 | 4.88 | -53.9 | 0.002 | 35.1 | 60.8 | 2.13 |
-| tt | 10 | 4 | 0.79 | 4.99 | -55.0 | 0.002 | 31.0 | 60.7 | 2.14 |
-| tt | 10 | 5 | 0.50 | 4.91 | -55.1 | 0.001 | 36.1 | 60.8 | 2.11 |
-| ss_hot | 3 |  | 1.01 | 5.00 | -54.7 | 0.208 | 50.1 | 57.3 | 1.90 |
-| ss_hot | 5 |  | 0.85 | 5.05 | -53.4 | 0.069 |  |  | 1.91 |
-| ss_hot | 10 |  | 0.73 | 5.14 | -53.6 | 0.008 | 52.0 | 61.3 | 1.93 |
-| ss_cold | 3 |  | 0.84 | 4.83 | -58.6 | 0.436 | 50.5 | 57.3 | 1.90 |
-| ss_cold | 5 |  | 0.79 | 4.86 | -56.4 | 0.057 |  |  | 1.90 |
-| ss_cold | 10 |  | 0.69 | 4.92 | -54.1 | 0.002 | 52.2 | 62.0 | 1.92 |
-| ff_cold | 3 |  | 0.47 | 4.73 | -65.0 | 0.360 | 48.7 | 54.9 | 2.33 |
-| ff_cold | 5 |  | 0.53 | 4.77 | -60.0 | 0.060 |  |  | 2.33 |
-| ff_cold | 10 |  | 0.52 | 4.83 | -57.4 | 0.006 | 49.8 | 60.0 | 2.35 |
+| Corner | fref (kHz) | Sample | f0 error (%) | Centre for the tone (%) | Q | THD (dBc) | vc settled (%) | PSRR (dB) | DR (dB) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 |  | 0.77 | -0.07 | 4.88 | -61.1 | 0.268 | 49.4 | 56.1 | 2.11 |
+| tt | 3 | 1 | 0.35 | -0.32 | 4.98 | -57.0 | 0.293 | 33.3 | 56.0 | 2.11 |
+| tt | 3 | 2 | 0.38 | 0.57 | 5.17 | -58.8 | 0.256 | 24.1 | 55.4 | 2.11 |
+| tt | 3 | 3 | 1.49 | 0.09 | 4.60 | -47.7 | 0.224 | 26.4 | 56.4 | 2.11 |
+| tt | 3 | 4 | 0.86 | 0.28 | 5.00 | -56.2 | 0.279 | 24.2 | 55.8 | 2.11 |
+| tt | 3 | 5 | 0.48 | -0.18 | 4.71 | -51.3 | 0.324 | 29.5 | 56.2 | 2.08 |
+| tt | 5 |  | 0.70 | -0.05 | 4.92 | -57.3 | 0.028 |  |  | 2.12 |
+| tt | 5 | 1 | 0.40 | -0.16 | 4.99 | -56.2 | 0.031 |  |  | 2.12 |
+| tt | 5 | 2 | 0.84 | 0.43 | 4.90 | -56.6 | 0.029 |  |  | 2.12 |
+| tt | 5 | 3 | 1.20 | 0.08 | 4.74 | -51.4 | 0.041 |  |  | 2.11 |
+| tt | 5 | 4 | 0.99 | 0.16 | 4.91 | -56.1 | 0.032 |  |  | 2.12 |
+| tt | 5 | 5 | 0.57 | -0.12 | 4.77 | -55.2 | 0.034 |  |  | 2.09 |
+| tt | 10 |  | 0.62 | 0.04 | 5.00 | -55.1 | 0.001 | 50.8 | 60.7 | 2.14 |
+| tt | 10 | 1 | 0.42 | 0.04 | 5.03 | -54.7 | 0.001 | 41.7 | 60.7 | 2.14 |
+| tt | 10 | 2 | 0.65 | 0.36 | 4.97 | -54.9 | 0.001 | 32.7 | 60.7 | 2.14 |
+| tt | 10 | 3 | 0.95 | 0.10 | 4.88 | -53.9 | 0.002 | 35.1 | 60.8 | 2.13 |
+| tt | 10 | 4 | 0.79 | 0.10 | 4.99 | -55.0 | 0.002 | 31.0 | 60.7 | 2.14 |
+| tt | 10 | 5 | 0.50 | -0.01 | 4.91 | -55.1 | 0.001 | 36.1 | 60.8 | 2.11 |
+| ss_hot | 3 |  | 1.01 | -0.02 | 5.00 | -54.7 | 0.208 | 50.1 | 57.3 | 1.90 |
+| ss_hot | 5 |  | 0.85 | -0.03 | 5.05 | -53.4 | 0.069 |  |  | 1.91 |
+| ss_hot | 10 |  | 0.73 | 0.07 | 5.14 | -53.6 | 0.008 | 52.0 | 61.3 | 1.93 |
+| ss_cold | 3 |  | 0.84 | -0.10 | 4.83 | -58.6 | 0.436 | 50.5 | 57.3 | 1.90 |
+| ss_cold | 5 |  | 0.79 | -0.06 | 4.86 | -56.4 | 0.057 |  |  | 1.90 |
+| ss_cold | 10 |  | 0.69 | 0.03 | 4.92 | -54.1 | 0.002 | 52.2 | 62.0 | 1.92 |
+| ff_cold | 3 |  | 0.47 | -0.11 | 4.73 | -65.0 | 0.360 | 48.7 | 54.9 | 2.33 |
+| ff_cold | 5 |  | 0.53 | -0.07 | 4.77 | -60.0 | 0.060 |  |  | 2.33 |
+| ff_cold | 10 |  | 0.52 | 0.00 | 4.83 | -57.4 | 0.006 | 49.8 | 60.0 | 2.35 |
 
 The pull-in bench starts the integrator at either rail with an 8 kHz reference and runs 23 ms after its release.
 
@@ -96,7 +96,7 @@ The pull-in bench starts the integrator at either rail with an 8 kHz reference a
 | ff_cold | low | 0.073 | 0.216 | 8.12 | 0.006 |
 | ff_cold | high | 0.683 | 0.216 | 7.00 | 0.011 |
 
-CI_TIME
+The whole of CI (`.ci/run` on that clean clone, 8 cores) took 16 min 42 s of wall time and 122.3 minutes of CPU (user time 7337 s), within the budget of 150 CPU-minutes. A run on a clean clone of commit a3f6506, whose rows read the same, took 16 min 21 s and 118.1 CPU-minutes (user time 7088 s).
 
 ## Blocks
 
