@@ -77,10 +77,14 @@ crossings: netlist
 
 # pull-in across the whole window, each from the rail farthest from its lock
 # point at the corner where that rail lies farthest in frequency. A run whose
-# figures miss a row exits 1, so the second run goes on after the first.
+# figures miss a row exits 1, so the second run goes on after the first, and
+# the target then fails on a run that wrote no curve.
 pullin-ends: netlist
 	-signoff sim records/recorded.toml pullin --corner ff_cold --at fref=3000 --at rail=1 --out build/records/pullin-3k-high
 	-signoff sim records/recorded.toml pullin --corner ss_hot --at fref=10000 --at rail=0 --out build/records/pullin-10k-low
+	@for run in pullin-3k-high pullin-10k-low; do \
+	  test -s "$$(ls build/records/$$run/spec/pullin/*/pullin_vc.txt 2>/dev/null | head -n 1)" || { echo "$$run wrote no pull-in curve"; exit 1; }; \
+	done
 
 # the Verilog-A model from the model bench's fit at each corner: lock at 3 to
 # 10 kHz, the locked slave's spectrum, and pull-in from both integrator rails

@@ -116,7 +116,7 @@ The first cut was read as a review reads a design, from its netlists, benches, r
    * - C2
      - The limiter needs about 7 mV for full swing and has a 3-sigma offset near 9.5 mV, while the master's output far from lock is a few millivolts, so pull-in can stall.
      - blocks lock_time
-     - Partly fixed. Two limiters that met the drive and offset target on their bench stopped the cold transients and were taken back (see the design failures). The limiter keeps the first cut's stages with leaks that hold its mirrors on at -40 C, and ``vcshift`` now gives it a drive floor, so that it swings ``vc`` plus about 0.14 V near the low end of the window. At 8 kHz the loop then locks from either rail at every corner, in at most 17.5 ms. Across the whole window it is slower: 3 kHz from the high rail at ff_cold was still pulling in at the end of a 23 ms run.
+     - Partly fixed. Two limiter redesigns reached the offset target on their bench, and those of their variants with the gain to meet the drive target stopped the cold transients, so all were taken back (see the design failures). The limiter keeps the first cut's stages with leaks that hold its mirrors on at -40 C, and ``vcshift`` now gives it a drive floor, so that it swings ``vc`` plus about 0.14 V near the low end of the window. At 8 kHz the loop then locks from either rail at every corner, in at most 17.5 ms. Across the whole window it is slower: 3 kHz from the high rail at ff_cold was still pulling in at the end of a 23 ms run.
      - ``pullin`` from both rails at every corner (rows lock_time and pullin_settled); ``make pullin-ends`` (Recorded runs, section Pull-in across the window); the limiter bench.
    * - C3
      - ``gtune`` was held by 200 pF through 104 kOhm against the charge the tuned gates inject at twice the signal frequency (2% ripple on ``vc``, THD -47.0 dBc at tt 3 kHz), ``gf`` hung on a 10 uA follower, and cold runs stopped at ``ibias``.
