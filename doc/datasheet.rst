@@ -73,7 +73,7 @@ The corners are those of the specification. At tt the process is typical at 3.3 
 Results
 -------
 
-Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a clean clone of commit 2493aa2). In that run every ``bpf`` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics. Each figure is the worst value over the row's corners, reference frequencies and mismatch samples, with where it occurred.
+Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a clean clone of commit 207c233). In that run every ``bpf`` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics. Each figure is the worst value over the row's corners, reference frequencies and mismatch samples, with where it occurred.
 
 .. csv-table::
    :header: "Row", "Limit", "Figure", "Source", "Run", "Status"

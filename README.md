@@ -27,7 +27,7 @@ The filter is a fully balanced TQE bandpass biquad whose resistors are MRC cells
 
 ## Results
 
-The tables below come from one run of `.ci/run` on a clean clone of commit 2493aa2 (8 cores). Every `bpf` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics, which signoff's table calls "on the schematic". The first table is signoff's spec/table.md of signoff/timbel.toml, and signoff/pending gives each open row's reason and best figure. signoff/bpf.toml, which signs off the drawn slave on its own, ended in SIGNOFF PASS in the same run, and signoff/timbel.toml ended in SIGNOFF OPEN, with supply rejection across the mismatch run the one row missed. The stretch row psrr_10k, which gates nothing, missed its 55 dB at 49.8 dB. Only SIGNOFF PASS is signed off.
+The tables below come from one run of `.ci/run` on a clean clone of commit 207c233 (8 cores). Every `bpf` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics, which signoff's table calls "on the schematic". The first table is signoff's spec/table.md of signoff/timbel.toml, and signoff/pending gives each open row's reason and best figure. signoff/bpf.toml, which signs off the drawn slave on its own, ended in SIGNOFF PASS in the same run, and signoff/timbel.toml ended in SIGNOFF OPEN, with supply rejection across the mismatch run the one row missed. The stretch row psrr_10k, which gates nothing, missed its 55 dB at 49.8 dB. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The pull-in bench starts the integrator at either rail with an 8 kHz reference a
 | ff_cold | low | 0.073 | 0.216 | 8.12 | 0.006 |
 | ff_cold | high | 0.683 | 0.216 | 7.00 | 0.011 |
 
-The whole of CI (`.ci/run` on that clean clone, 8 cores) took 16 min 42 s of wall time and 122.3 minutes of CPU (user time 7337 s), within the budget of 150 CPU-minutes. A run on a clean clone of commit a3f6506, whose rows read the same, took 16 min 21 s and 118.1 CPU-minutes (user time 7088 s).
+The whole of CI (`.ci/run` on that clean clone, 8 cores) took 19 min 12 s of wall time and 140.9 minutes of CPU (user time 8454 s), within the budget of 150 CPU-minutes. Runs on clean clones of commits a3f6506 and 2493aa2, whose rows read the same, took 118.1 and 122.3 CPU-minutes on the same machine, so the same work varies by about a fifth from run to run and the margin to the budget is small.
 
 ## Blocks
 
