@@ -24,10 +24,21 @@ namespace eval bpf {
     # One plate of that size would break MIM.g (at most 5625 um2 a device),
     # so each capacitor is four square plates in parallel, as in the schematic.
     variable sides {}
-    variable capacitors {
-        C1p {C1 o1p s1n} C2p {C2 o1p s2n} C3p {C3 outp s2n}
-        C3n {C3 outn s2p} C2n {C2 o1n s2p} C1n {C1 o1n s1p}
+
+    # Capacitor halves, each with its top and bottom plate nets
+    variable halves {
+        C1p {C1 o1p s1n} C1n {C1 o1n s1p}
+        C2p {C2 o1p s2n} C2n {C2 o1n s2p}
+        C3p {C3 outp s2n} C3n {C3 outn s2p}
     }
+
+    # Capacitor row from the left, each slot a column of two plates. Each half
+    # takes two slots mirrored about the centre, so all six halves share the
+    # row's centroid, and a linear gradient along or across the row cancels
+    # in every capacitor and between its two halves. Each capacitor pairs an
+    # outer slot with an inner one, which keeps the ratios of C1, C2 and C3
+    # close under a quadratic gradient.
+    variable row {C1p C2p C3p C3n C2n C1n C1n C2n C3n C3p C2p C1p}
 
     # Op-amp pins and the nets they take in each instance
     variable amplifiers {
@@ -69,6 +80,32 @@ proc bpf::schematic_sides {} {
     return $sides
 }
 
+proc bpf::check_row {} {
+    variable halves
+    variable row
+    set middle [expr {([llength $row] - 1) / 2.0}]
+    foreach {half spec} $halves {
+        set slots [lsearch -all $row $half]
+        if {[llength $slots] != 2} {
+            error "capacitor row holds [llength $slots] columns of $half, not 2"
+        }
+        set first 0.0
+        set second 0.0
+        foreach slot $slots {
+            set first [expr {$first + $slot - $middle}]
+            set second [expr {$second + ($slot - $middle) ** 2}]
+        }
+        if {$first != 0.0} {
+            error "capacitor row does not mirror $half about its centre"
+        }
+        dict lappend squares [lindex $spec 0] [expr {$second / 2}]
+    }
+    dict for {name pair} $squares {
+        puts [format "bpf: %-3s mean square %.2f slots2, halves %.2f and %.2f" $name \
+                  [expr {([lindex $pair 0] + [lindex $pair 1]) / 2}] {*}$pair]
+    }
+}
+
 proc bpf::check_pattern {} {
     variable counts
     variable pattern
@@ -104,16 +141,16 @@ proc bpf::vbus {type x y1 y2 width} {
     layout::rect $type [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# Four plates in a square, their plates joined
+# A column of two plates, half a capacitor, their plates joined
 proc bpf::capacitor {name side} {
     set unit [expr {$side / 2.0}]
     # The generator clamps a side at 30 um unless its limit is raised
-    set plates [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit nx 2 ny 2 \
+    set plates [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit nx 1 ny 2 \
                     wmax $unit lmax $unit doports 0]
     cellname create capacitor_$name
     load capacitor_$name
     layout::place $plates plates 0 0
-    set width [expr {2 * $unit + 3.0}]
+    set width [expr {$unit + 1.2}]
     set height [expr {2 * $unit + 3.6}]
     layout::rect metal5 0 0 $width $height
     layout::rect metal6 0.8 0 [expr {$width - 0.8}] $height
@@ -136,7 +173,8 @@ proc bpf::draw {} {
     variable pattern
     variable terminals
     variable sides
-    variable capacitors
+    variable halves
+    variable row
     variable amplifiers
     variable channel
     variable bus_pitch
@@ -145,6 +183,7 @@ proc bpf::draw {} {
     variable extent
     array unset extent
     bpf::check_pattern
+    bpf::check_row
     if {$sides eq ""} {
         set sides [bpf::schematic_sides]
     }
@@ -168,7 +207,8 @@ proc bpf::draw {} {
     # Floorplan: the capacitor row at the bottom, the channel, then the
     # op-amps on either side of the MRC array
     set cap_gap 6.0
-    set row_width [expr {6 * $cap_width + 5 * $cap_gap}]
+    set columns [llength $row]
+    set row_width [expr {$columns * $cap_width + ($columns - 1) * $cap_gap}]
     set ota_width [dict get $amplifier width]
     set array_width [dict get $unit width]
     set pitch [dict get $unit pitch]
@@ -313,27 +353,32 @@ proc bpf::draw {} {
 
     # Capacitors
     set row_x [expr {$centre - $row_width / 2.0}]
-    set index 0
-    foreach {name spec} $capacitors {
-        lassign $spec kind top bottom
+    for {set index 0} {$index < $columns} {incr index} {
+        set half [lindex $row $index]
+        lassign [dict get $halves $half] kind top bottom
         lassign $size($kind) w h
         set x [expr {$row_x + $index * ($cap_width + $cap_gap) + ($cap_width - $w) / 2.0}]
         set y [expr {$cap_y + ($cap_height - $h) / 2.0}]
-        layout::place capacitor_$kind cap$name $x $y
+        layout::place capacitor_$kind cap${half}_$index $x $y
         set plate_top [expr {$y + $h}]
 
-        # Bottom plate on metal5, top plate on TopMetal1 down through a metal5 island
-        set xb [expr {$x + 20.0}]
+        # Bottom plate on metal5, top plate on TopMetal1 down through a metal5
+        # island, their drops mirrored in the right half of the row
+        if {2 * $index < $columns} {
+            set xb [expr {$x + 20.0}]
+            set xt [expr {$x + $w - 20.0}]
+        } else {
+            set xb [expr {$x + $w - 20.0}]
+            set xt [expr {$x + 20.0}]
+        }
         bpf::vbus metal5 $xb [expr {$plate_top - 1.0}] [expr {$bus($bottom) + 0.5}] 2.0
         layout::via via4 $xb $bus($bottom)
-        set xt [expr {$x + $w - 20.0}]
         bpf::vbus metal6 $xt [expr {$plate_top - 1.0}] [expr {$bus($top) + 1.0}] 2.0
         layout::rect metal5 [expr {$xt - 0.5}] [expr {$bus($top) - 0.5}] [expr {$xt + 0.5}] [expr {$bus($top) + 0.5}]
         layout::rect via5 [expr {$xt - 0.31}] [expr {$bus($top) - 0.31}] [expr {$xt + 0.31}] [expr {$bus($top) + 0.31}]
         layout::via via4 $xt $bus($top)
         bpf::reach $bottom $xb
         bpf::reach $top $xt
-        incr index
     }
 
     # Channel, each bus from its first connection to its last; ports run on to the west edge

@@ -115,7 +115,7 @@ The whole of CI (`.ci/run` on that clean clone, 8 cores) took 19 min 12 s of wal
 
 ## Layout
 
-The slave biquad `bpf` is drawn by Magic Tcl scripts from the kit's device generators: layout/mrc.tcl draws the MRC unit, layout/ota.tcl the op-amp and layout/bpf.tcl the biquad. The twenty MRC units lie in one common-centroid column of 23 rows with a dummy at each end and one in the middle, so that R1, R2 and R3 share their centroid. The six capacitors lie in one mirror-symmetric row, each as four plates, and the two op-amps are mirrored about the centre line. Unit W and L, unit counts and capacitor sizes are parameters, and the capacitor sizes are read from spice/bpf.spice. The cell is 989 by 354 um. `make` builds build/gds/{mrc,ota,bpf}.gds, and `make layout-png` draws doc/bpf_layout.png from the GDS with KLayout.
+The slave biquad `bpf` is drawn by Magic Tcl scripts from the kit's device generators: layout/mrc.tcl draws the MRC unit, layout/ota.tcl the op-amp and layout/bpf.tcl the biquad. The twenty MRC units lie in one common-centroid column of 23 rows with a dummy at each end and one in the middle, so that R1, R2 and R3 share their centroid. The capacitors lie in one common-centroid row of twelve columns of two plates, each column one half of a capacitor. Each half takes two columns mirrored about the centre, so that all six halves share their centroid, and C1, C2 and C3 each pair an outer column with an inner one. The two op-amps are mirrored about the centre line. Unit W and L, unit counts and capacitor sizes are parameters, and the capacitor sizes are read from spice/bpf.spice. The cell is 989 by 354 um. `make` builds build/gds/{mrc,ota,bpf}.gds, and `make layout-png` draws doc/bpf_layout.png from the GDS with KLayout.
 
 ![bpf layout](doc/bpf_layout.png)
 
