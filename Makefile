@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/mrc.gds build/gds/ota.gds build/gds/bpf.gds
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlist layout model layout-png sim test unit signoff window injection supplytone pullin-ends crossings datasheet clean
+.PHONY: all netlist layout model layout-png sim test unit signoff window injection levels supplytone pullin-ends crossings datasheet clean
 .PHONY: model-fits model-sweep model-spectrum model-pullin
 
 all: netlist layout model
@@ -43,7 +43,7 @@ build/gds/%.gds:
 layout-png: build/gds/bpf.gds
 	$(PYTHON_EXE) layout/picture.py build/gds/bpf.gds bpf doc/bpf_layout.png 1600
 
-sim: netlist
+sim: all
 	signoff sim signoff/timbel.toml lock --corner tt --at fref=5000 --samples 0 --out build/sim | tee build/sim.log
 	@tr ',' '\n' < build/sim.log | grep -E 'f0_hz|f0_err_pct|q=|thd_db'
 
@@ -64,6 +64,10 @@ injection: netlist
 	signoff sim records/recorded.toml injection --corner ss_hot --at fpervolt=18210 --out build/records/injection-ss_hot
 	signoff sim records/recorded.toml injection --corner ss_cold --at fpervolt=27970 --out build/records/injection-ss_cold
 	signoff sim records/recorded.toml injection --corner ff_cold --at fpervolt=35240 --out build/records/injection-ff_cold
+
+# supply ripple on vcm, gf, the wells and vc at the 3 kHz and 10 kHz lock points
+levels: netlist
+	signoff sim records/recorded.toml levels --corner tt,ss_hot,ss_cold,ff_cold --at vdiff=-0.7,0.3 -j 4 --out build/records/levels
 
 supplytone: netlist
 	signoff sim records/recorded.toml supplytone --corner tt --out build/records/supplytone
@@ -88,7 +92,7 @@ pullin-ends: netlist
 
 # the Verilog-A model from the model bench's fit at each corner: lock at 3 to
 # 10 kHz, the locked slave's spectrum, and pull-in from both integrator rails
-model-fits: netlist model
+model-fits: all
 	@for corner in $(CORNERS); do signoff sim signoff/timbel.toml model --corner $$corner --out build/records/model-$$corner || exit 1; done
 
 model-sweep: model-fits
@@ -104,7 +108,7 @@ model-pullin: model-fits
 # signoff sim exits 1 whenever a row misses its limit, as the pull-in from the
 # low rail does, so the runs' exits are ignored here. The plot script then
 # fails on any data file that a run did not write.
-datasheet: netlist
+datasheet: all
 	-signoff sim signoff/timbel.toml lock --corner tt --at fref=3000,5000,10000 --samples 0 -j 3 --out build/datasheet/lock
 	-signoff sim signoff/timbel.toml pullin --corner tt --at fref=8000 --at rail=0,1 -j 2 --out build/datasheet/pullin
 	-signoff sim signoff/timbel.toml vcshift --corner tt,ss_hot,ss_cold,ff_cold -j 3 --out build/datasheet/window

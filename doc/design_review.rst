@@ -208,3 +208,85 @@ The wells on their own level, the gate drivers and the new measurement of the lo
      - costs f0_mismatch margin
      - Not fixed, and estimated. The bench matches ``gf - gtune`` at the held slave's gate nodes, which removes the driver's offset, but not the held slave's own MRC mismatch. Measuring the running slave with its integrator held was tried and dropped, because its operating point did not converge (see the design failures). The lock bench now also compares the running slave's phase at fref with the held copy's. At tt and 3 kHz without mismatch the running slave's centre for its 300 mV tone lies 0.84% below the held copy's f0, the same for a tone 90 degrees later, and 0.02% below with a 30 mV tone, so the shift comes from the tone's amplitude. Beyond that shift, the running slave lay from 0.55% below to 1.03% above the held copy in the fifteen samples at 3, 5 and 10 kHz, which would put the running slave's own f0 error at 0.52% to 1.42% against the held copies' 0.35% to 1.49% (CI run, ``running_f0_hz`` in the lock runs).
      - Row f0_mismatch on the drawn slave.
+
+Review of the corners, and of the revision for supply rejection and acquisition
+-------------------------------------------------------------------------------
+
+The corners' work was read as a review reads a design, and a revision of the plan was written for the two open items, supply rejection with mismatch and acquisition across the window. One reviewer who had no part in that revision read the specification and the revision and reported F1 to F5. G1 to G6 come from the reading of the design itself. The supply-rejection fix then chosen, levels built up from vss, changes the architecture, so its plan went to one more reviewer who had no part in it and read only the specification and that plan. That reviewer worked the cases by hand and with single-device ngspice checks on the kit's models, and reported H1 and H2.
+
+The fix was chosen by analysis before it was built. Levels that track a ``vcm`` which follows the supply hold only as far as each follower tracks ``vcm``'s ripple at f0, and faster followers for 100 pF of gates cost about 0.5 mW against 0.28 mW left. So the chosen plan takes the ripple out where it enters. ``gf`` is anchored on vss by a current through rppd, the replica stands on ``gf``, and one one-stage amplifier makes ``well`` and ``vcm`` from the replica through a resistor chain. Built and run in design runs, it met the plan's ripple budgets in the IP's own share but not with the bias pin's source, and its operating points failed in the held copy's pseudo-transient, so it is not in the product (see the design failures, section Levels built up from vss).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - A ripple on ``vc`` weighs Vov/vc times more than the same ripple on ``vcm - gf`` and also moves f0 while a signal is present. The row reads the held copy with no signal.
+     - blocks supply rejection in operation
+     - The paths onto ``vc`` are named by the levels bench. Today's ``vc`` carries 52 to 94 mV/V (10.5% to 56% of ``vc`` per volt), nearly all of it the ``vcm`` ripple that ``vcshift``'s pair and ``gfbuf`` do not follow. With quiet levels the IP's own share fell to 0.37 to 0.62 mV/V (0.28% to 0.36% per volt), and the bias pin's 20 MOhm source then added 3% per volt through the tails of ``vcshift``'s degenerated pair, whose steered current near the bottom of the window is the small difference of a tail current and a resistor current. Not fixed.
+     - ``make levels`` at every corner (Recorded runs, section Supply ripple on the levels); the supply-tone record with the signal present was not rerun.
+   * - F2
+     - Levels tied to a ``vcm`` that follows the supply hold at DC, not at f0.
+     - blocks psrr_mismatch
+     - Analysed and chosen against (see above). Not in the product.
+     - ``make levels``.
+   * - F3
+     - The offset budget of 30 mV could not be met by sizing.
+     - budget inconsistent
+     - The quiet-levels plan leaves the offset as it is. Raising the overdrive at ``gf`` for THD raises the DC noise gain 3(2 Vov + vc)/vc and so the DC on the first op-amp's outputs: the worst of the samples read 44.5 dB with 0.39 V of overdrive and 38.1 dB with 0.47 V in the design runs.
+     - Lock bench at tt and 3 kHz over the five samples, design runs.
+   * - F4
+     - Pull-in loses its first milliseconds outside the window.
+     - costs lock_time margin
+     - See the acquisition entries in the design failures.
+     - ``pullin`` from both rails; ``make pullin-ends``.
+   * - F5
+     - A slow replica node delays start-up.
+     - blocks startup
+     - In the quiet-levels design the replica node carries 16 nA, and its operating point was the one that the pseudo-transient could not settle at ff_cold. Not in the product.
+     - ``startup``; design runs of the held copy's operating point.
+   * - G1
+     - THD with mismatch: a sample at -47.7 dBc against -61.1 dBc nominal.
+     - costs THD margin
+     - Not analysed. The mismatch draws move with every device added to a block, so samples of two netlists are not the same parts, and the quiet-levels design runs read -47.8 to -58.8 dBc over their samples, the same spread.
+     - thd in the lock table per sample.
+   * - G2
+     - Capacitor halves apart in the slave's layout.
+     - costs matching of the halves
+     - Fixed. The row is twelve columns of two plates, C1p C2p C3p C3n C2n C1n mirrored about the centre, so each capacitor's halves and all three capacitors share one centroid. The cell stays 989 by 354 um.
+     - The bpf configuration (DRC, LVS, q_drawn 4.82 to 5.14 at the four corners, design run of that configuration before the last CI run).
+   * - G3
+     - DR margin of 0.9 dB at ff_cold and 3 kHz.
+     - thin margin
+     - Not analysed further. With quiet levels the overdrive at ``gf`` would have fallen at ff_cold (bcs passives), which lowers the MRC's noise excess (2 Vov + vc)/vc.
+     - dynamic_range.
+   * - G4
+     - Power of the level generators.
+     - budget
+     - The quiet-levels bias drew 92.8 uA against 87.2 uA (``bias`` bench at tt), about 0.02 mW more.
+     - ``bias`` bench.
+   * - G5
+     - ``make sim`` and ``make datasheet`` failed on a fresh clone because they did not build the layout that the lock bench reads.
+     - blocks a new user
+     - Fixed. Every target that runs the CI configuration depends on ``all``.
+     - ``make sim`` on a fresh clone with an empty HOME.
+   * - G6
+     - The datasheet gave no input impedance, centre gain, noise density or THD against amplitude.
+     - blocks integration
+     - Added from runs (datasheet, sections Inputs and Linearity).
+     - ``make datasheet``.
+   * - H1
+     - The bias pin's 20 MOhm source puts 1% per volt on every current, and the quiet-levels plan passes it into ``vc``'s floor, which is most of ``vc`` at the bottom of the window: 0.61% per volt at tt and 0.81% at ff_cold against 0.5%.
+     - costs psrr_mismatch margin
+     - Confirmed by the design runs (3.0% to 3.5% per volt through ``vcshift``'s tails). The reviewer's fix, a pin held a fixed voltage below vdd, was tried: the pin's 2 pF then carries the supply's ripple, 2.5% per volt of bias current at 10 kHz and rising, so it was dropped.
+     - ``make levels``; design runs.
+   * - H2
+     - ``vcm`` ripple of 10.4 to 13.1 mV/V from the same pin current, against 10 mV/V.
+     - minor
+     - Confirmed: 14.5 to 22.9 mV/V with the pin's source, 3.3 to 7.4 mV/V without it (design runs of the levels bench).
+     - ``make levels``.

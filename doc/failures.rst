@@ -161,3 +161,14 @@ Supply rejection with mismatch
 ------------------------------
 
 Across the five mismatch samples supply rejection read 24.1 to 41.7 dB against 40 dB (design run of the CI configuration). On the worst schematic sample, 25.5 dB at tt and 3 kHz, the held copy's supply analysis was cut down to an 8 s deck, and groups of devices were set back to their nominal models one at a time. The first op-amp's input pair removed 71% of the output at f0, its common-mode feedback pair 30%, and each MRC cell at most 4%. The pair's offset appears as 90 mV of DC on the first op-amp's outputs, because each MRC unit loads its summing node with the sum of its devices' conductances but feeds back only their difference, which is small at the low ``vc`` of 3 kHz. Supply ripple then moves the channels' common mode by 0.71 V per volt, while ``gf`` and ``gtune`` move by 0.35 V per volt about 40 degrees behind, since the ``gf`` replica's 17 pF on its 20 nA diode puts a pole near f0. The MRC units' conductance so follows the supply and modulates the DC into a signal at f0. Three block changes were tried on that deck. With the replica's capacitors on ``vcm`` instead of vss the sample read 24.5 dB, with ``vcshift``'s bias current also held quiet 27.3 dB, and with a cascode on the first op-amp's pair, which cut the pair's drain ripple from 0.41 to 0.02 V per volt, 25.3 dB. Ideal gate levels that follow ``vcm`` gave 48 to 64 dB on the five failing cases of the schematic run, and with the wells on ``vcm`` as well 58 to 64 dB. The fix is gate and well levels made from ``vcm`` rather than from the divider and the replica, with a ``gtune`` whose distance from ``gf`` holds against the supply, which changes the plan and is not built.
+
+Levels built up from vss
+------------------------
+
+The fourth attempt at supply rejection with mismatch changed how ``bias`` makes its levels, so that none of them follows vdd. ``gfref`` was 5 uA from a cascoded pMOS through 330 um of rppd to vss, and the existing two-stage buffer made ``gf`` from it. The MRC replica (20/120, body on ``well``) stood on ``gf`` and was fed 16 nA from a pMOS of L 230 um. A one-stage amplifier (10 uA tail, 4/8 pair, 12/10 and 16/10 mirror) drove ``well``, which fed a chain of 200 um and 360 um of rppd to a 1.67 uA sink, and held the chain's lower end on the replica, so that ``vcm`` stood 0.33 V and ``well`` 0.5 V above the replica. The nMOS mirror from the pin was cascoded, and the eight 5 uA outputs had pMOS cascodes. ``vcm`` came out at 1.93 to 2.30 V over the corners instead of 13/18 of vdd, ``gf`` at 0.75 to 0.93 V, and the overdrive at ``gf`` at 0.42 to 0.52 V (``bias`` bench at the four corners).
+
+The levels bench gave the IP's own ripple (the pin's source resistance taken away) as 3.3 to 7.4 mV/V on ``vcm``, 2.7 to 7.0 mV/V on ``vcm - gf``, 0.08 to 0.14 mV/V on ``well - vcm`` and 0.37 to 0.62 mV/V on ``vc``, against 722, 520 to 550, 832 to 953 and 52 to 94 mV/V with today's bias. With the pin's 5 uA source of 20 MOhm, which puts 1% per volt on every current, they read 14.5 to 22.9, 7.0 to 13.4, 1.5 to 1.9 and 3.4 to 5.9 mV/V, the last 3.0% to 3.5% of ``vc`` per volt, because ``vcshift``'s steered current near the bottom of the window is the difference of a tail current and a resistor current. In the lock bench at tt and 3 kHz the nominal part read 65.2 dB of supply rejection against 49.4 dB, and the mismatch samples 38.1 to 52.1 dB. A copy of the held copy's supply analysis at the 3 kHz lock point gave 54.7 to 69.1 dB over the five samples without the pin's 20 MOhm, and 53.0 to 73.8 dB with ``vcshift`` alone fed from a quiet bias current, so the remaining loss is the pin's current ripple through ``vcshift`` (design runs).
+
+Three steps on the way failed and were changed. The two-stage buffer first used for ``well`` and ``vcm`` has a pMOS output with Miller compensation, whose gate follows the output above its first pole, so ``vcm`` followed vdd by 77 mV/V at 3 kHz and about 1 V/V at 100 kHz. With a one-stage amplifier it read 8 to 12 mV/V. A 40/8 pair in that amplifier coupled vdd into the 2 MOhm replica node through its gate-drain capacitance and raised ``vcm - gf`` at 100 kHz, so the pair stayed 4/8. Holding the pin a fixed voltage below vdd, so that the pin's 20 MOhm carried no ripple, made the pin's 2 pF carry it instead, 2.5% per volt of bias current at 10 kHz and rising with frequency, and was dropped.
+
+Two things kept the design out of the product. The overdrive chosen to keep THD (0.47 V at tt) raised the DC that the first op-amp's offset leaves on its outputs, and one sample read 38.1 dB, while 0.39 V of overdrive read 44.5 dB at worst but -45.7 dBc of THD on another sample. And the held copy's operating point, which comes from ngspice's pseudo-transient, failed with "timestep too small" at ``ibias`` in three of six lock runs, and in a deck that repeats the held copy's operating point at seven control voltages it failed at some points with every variant tried. A capacitor from ``well`` to ``vcm``, and uncascoded outputs with or without the pin's stack and with a smaller first step of the pseudo-transient, each failed at ff_cold. A replica eight times wider at eight times the current failed at tt, the only corner where it was run. Today's bias passed every point at tt, ss_cold and ff_cold (design runs). The bias stays as it was, and psrr_mismatch stays open.

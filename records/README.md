@@ -43,6 +43,19 @@ The tables above come from the `vcshift` with a 400 um degeneration resistor. Wi
 
 The clamp current at -1 V is now mostly the clamps' own subthreshold current, since their wells sit on the MRC well level. The 3 kHz lock points lie near -0.7 V, where it is much smaller.
 
+## Supply ripple on the levels (`make levels`)
+
+The levels bench holds the integrator's differential output about `vcm`, loads `gf` and `gtune` with 100 pF of MRC gates and the wells with 20 pF, and sweeps a supply ripple from 100 Hz to 100 kHz. It reports the largest ripple over that band, per volt of supply, on `vcm`, on `vcm - gf`, on `well - vcm` and on `vc`, first with the bias pin's 5 uA source of 20 MOhm to vdd and then with that resistance taken away, which leaves the IP's own share. The figures below come from `make levels` on the working tree of commit b9a21cc, whose `bias` is the one of the corners' design, at the integrator outputs of the 3 kHz lock point (-0.7 V) and of about 10 kHz (+0.3 V).
+
+| Corner | vc at -0.7 V and +0.3 V (V) | vcm (mV/V) | vcm - gf (mV/V) | well - vcm (mV/V) | vc (mV/V) | vc (% of vc per volt) |
+|---|---|---|---|---|---|---|
+| tt | 0.143, 0.529 | 722 | 536 | 909 | 77, 75 | 54, 14 |
+| ss_hot | 0.184, 0.559 | 722 | 550 | 951 | 92, 89 | 50, 16 |
+| ss_cold | 0.167, 0.560 | 722 | 537 | 922 | 65, 61 | 39, 11 |
+| ff_cold | 0.110, 0.501 | 722 | 519 | 832 | 55, 52 | 50, 10 |
+
+The figures with and without the pin's source differ by less than 7%, so today nearly all of the ripple is the divider's: `vcm` follows vdd at 13/18, and the other levels follow it partly and late. The plan's budgets are 10, 5, 10 and 2.5 mV/V and 0.5% of `vc` per volt, and none is met. A bias whose levels were built up from vss met them in the IP's own share but not with the pin's source, and did not reach the product (design failures, section Levels built up from vss).
+
 ## Charge injected into gtune (injection bench)
 
 The injection bench runs the master, the all-pass and the slave on the gate drivers of `bias` and `vcshift`, with the loop open. The integrator's outputs are held where `vc` sets the slave's f0 to the tone, from the `mrc` bench's f0 per volt at that corner, and a 300 mV tone passes the reference input and the slave. The bench reports the peak-to-peak ripple on `gtune`, on `gf` and on `vc` over the fifth millisecond, the slave's THD, and how far the first op-amp's outputs rise above the well at their peaks. Each row is one run of `signoff sim records/recorded.toml injection` at the corner and tone shown.
