@@ -79,15 +79,14 @@ crossings: netlist
 	signoff sim records/recorded.toml lock --corner $(CROSSINGS) --at fref=3000,10000 --samples 0 --out build/records/crossings-lock
 	signoff sim records/recorded.toml startup --corner tt,ss_hot,ss_cold,ff_cold --at tramp=1e-3 --out build/records/startup-slow
 
-# pull-in across the whole window, each from the rail farthest from its lock
-# point at the corner where that rail lies farthest in frequency. A run whose
-# figures miss a row exits 1, so the second run goes on after the first, and
-# the target then fails on a run that wrote no curve.
+# pull-in across the whole window, 3 and 10 kHz from both rails at every
+# corner. signoff sim exits 1 when a run misses a row, so the exit is ignored,
+# and the target then fails on any of the 16 runs that wrote no curve.
+PULLIN_ENDS := $(foreach corner,$(CORNERS),$(foreach fref,3000.0 10000.0,$(foreach rail,0.0 1.0,$(corner)_fref_$(fref)_rail_$(rail))))
 pullin-ends: netlist
-	-signoff sim records/recorded.toml pullin --corner ff_cold --at fref=3000 --at rail=1 --out build/records/pullin-3k-high
-	-signoff sim records/recorded.toml pullin --corner ss_hot --at fref=10000 --at rail=0 --out build/records/pullin-10k-low
-	@for run in pullin-3k-high pullin-10k-low; do \
-	  test -s "$$(ls build/records/$$run/spec/pullin/*/pullin_vc.txt 2>/dev/null | head -n 1)" || { echo "$$run wrote no pull-in curve"; exit 1; }; \
+	-signoff sim records/recorded.toml pullin --corner tt,ss_hot,ss_cold,ff_cold --at fref=3000,10000 --at rail=0,1 -j 4 --out build/records/pullin-ends
+	@for run in $(PULLIN_ENDS); do \
+	  test -s build/records/pullin-ends/spec/pullin/$$run/pullin_vc.txt || { echo "$$run wrote no pull-in curve"; exit 1; }; \
 	done
 
 # the Verilog-A model from the model bench's fit at each corner: lock at 3 to
@@ -104,12 +103,20 @@ model-spectrum: model-fits
 model-pullin: model-fits
 	tclsh scripts/model_records.tcl pullin $(CORNERS)
 
-# the datasheet's curves, at typical and the vc window at every corner
+# the datasheet's curves and the figures of its tables, at typical, and the vc
+# window at every corner
 # signoff sim exits 1 whenever a row misses its limit, as the pull-in from the
-# low rail does, so the runs' exits are ignored here. The plot script then
-# fails on any data file that a run did not write.
+# low rail does, so the runs' exits are ignored here. What signoff printed of
+# each run stands beside its folder, and the plot script then fails on any
+# data file or figure that a run did not write.
+# signoff sets only parameters that a deck uses in braces, and the lock
+# bench's ampl reaches its tones through drive, so the THD sweep sets drive,
+# the amplitude of both the reference and the signal.
 datasheet: all
-	-signoff sim signoff/timbel.toml lock --corner tt --at fref=3000,5000,10000 --samples 0 -j 3 --out build/datasheet/lock
+	@mkdir -p build/datasheet
+	-signoff sim signoff/timbel.toml lock --corner tt --at fref=3000,5000,10000 --samples 0 -j 3 --out build/datasheet/lock | tee build/datasheet/lock.txt
+	-signoff sim signoff/timbel.toml lock --corner tt --at fref=5000 --at drive=0.025,0.05,0.1,0.125,0.175,0.2 --samples 0 -j 3 --out build/datasheet/thd | tee build/datasheet/thd.txt
+	-signoff sim signoff/timbel.toml inputs --corner tt --at centre=3000,5000,10000 -j 3 --out build/datasheet/inputs | tee build/datasheet/inputs.txt
 	-signoff sim signoff/timbel.toml pullin --corner tt --at fref=8000 --at rail=0,1 -j 2 --out build/datasheet/pullin
 	-signoff sim signoff/timbel.toml vcshift --corner tt,ss_hot,ss_cold,ff_cold -j 3 --out build/datasheet/window
 	tclsh scripts/datasheet_plots.tcl build/datasheet doc

@@ -127,6 +127,90 @@ The curves come from one run of ``make datasheet`` on commit 8f02a93, which runs
 
    The drawn slave biquad, 989 by 354 um, drawn by ``make layout-png`` from the GDS that ``make`` builds. The twenty MRC units lie in one common-centroid column with dummies, the six capacitors in one mirror-symmetric row, and the two op-amps are mirrored about the centre line.
 
+Driving the inputs
+------------------
+
+Each input pin drives two transistors of an input MRC unit into the virtual ground of an op-amp, one with its gate on ``gf`` and one on ``gtune``. The signal input ``inp``/``inn`` drives the slave's unit alone. The reference input ``refp``/``refn`` drives the master's unit and the sources of the multiplier, whose other ends sit on the integrator's virtual ground. A pin's conductance is the sum of its two transistors'. Each conducts at least as much as a transistor with its gate on ``gf``, and only the difference between them follows ``vc``, so the load moves by about a fifth from 3 to 10 kHz while the unit's differential conductance, which sets f0, grows with ``vc``.
+
+The table gives each input's differential impedance at its pins as a resistance in parallel with a capacitance, at tt. The bench holds ``vc`` where the slave's f0 equals the frequency, which a search on the slave's phase finds, and feeds each input pair in turn through 10 kOhm on each side. The impedance's phase lies between -1.6 and -4.4 degrees, and a source of 10 kOhm on each side loses less than 0.1 dB into either input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Slave f0 (kHz)
+     - ``vc`` (V)
+     - ``inp``/``inn`` R (MOhm)
+     - ``inp``/``inn`` C (pF)
+     - ``refp``/``refn`` R (MOhm)
+     - ``refp``/``refn`` C (pF)
+   * - 3
+     - 0.116
+     - 3.01
+     - 0.50
+     - 2.36
+     - 0.65
+   * - 5
+     - 0.194
+     - 2.80
+     - 0.50
+     - 2.19
+     - 0.65
+   * - 10
+     - 0.399
+     - 2.37
+     - 0.51
+     - 1.86
+     - 0.65
+
+The figures come from the inputs run of ``make datasheet``, ``signoff sim signoff/timbel.toml inputs --corner tt --at centre=3000,5000,10000``, on a clean export of commit b9a21cc with the inputs bench added. That commit's bias block makes ``vcm`` from the divider at 13/18 of ``vdd``. The slave and the master are the cell extracted from the drawing.
+
+Gain, noise and distortion at the centre
+----------------------------------------
+
+The held slave's peak gain after lock runs from the source, behind 10 kOhm on each side, to the differential output with 5 pF on each side. It comes from the lock run of ``make datasheet``, ``signoff sim signoff/timbel.toml lock --corner tt --at fref=3000,5000,10000 --samples 0``, on the same export of commit b9a21cc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Reference (kHz)
+     - Held slave's f0 (Hz)
+     - Peak gain (dB)
+   * - 3
+     - 3023
+     - -0.29
+   * - 5
+     - 5036
+     - -0.24
+   * - 10
+     - 10063
+     - -0.16
+
+The output noise is an estimate from ``.noise`` with ``vc`` held at lock, as the specification says for the dynamic range. It comes from the inputs run above, with ``vc`` where the slave's f0 equals the frequency and 10 kOhm on each side of the signal input. Integrated from f0/2 to 2 f0, the same analysis gives 334 uV at 3 kHz and 196 uV at 10 kHz, against 333 uV and 196 uV from the lock bench's noise analysis in the lock run, whose held slave sits 0.6% to 0.8% above the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Slave f0 (kHz)
+     - Differential output noise at f0 (nV/rtHz)
+     - Output noise from f0/2 to 2 f0 (uV rms)
+   * - 3
+     - 11300
+     - 334
+   * - 5
+     - 6810
+     - 260
+   * - 10
+     - 3660
+     - 196
+
+.. figure:: datasheet_thd.png
+   :width: 480
+
+   THD of the running slave locked to 5 kHz against the amplitude of its tones, at tt (the THD run of ``make datasheet``, ``signoff sim signoff/timbel.toml lock --corner tt --at fref=5000 --at drive=0.025,0.05,0.1,0.125,0.175,0.2 --samples 0``, and the point at 300 mV from the lock run above, on the same export of commit b9a21cc). The lock bench drives the reference and the signal from one amplitude, so on this curve the reference falls and rises with the signal. It is therefore no measure of THD for a small signal beside a reference at its 300 mV. THD reads -74.2 dBc at 50 mV, -57.3 dBc at 300 mV and -50.4 dBc at 400 mV, against the specification's -46 dBc at 300 mV.
+
 Met and pending
 ---------------
 

@@ -133,11 +133,12 @@ Every row of the specification has a plain ngspice deck in benches/, run by `sig
 | `stability` | one op-amp in the biquad's heaviest load | differential and common-mode phase margin, GBW, DC gain, noise |
 | `bpf` | the biquad alone with `gtune` set `vc` below the replica's `gf` | f0, Q |
 | `bias`, `vcshift`, `limiter`, `mrc`, `multiplier` | the leaf blocks alone | levels, window, driver impedance, delay, conductance, detector gain |
+| `inputs` | the whole IP with the integrator held where the slave's f0 equals a frequency, for the datasheet | input impedance of `inp`/`inn` and `refp`/`refn`, output noise density at f0 |
 | `model` | fits the Verilog-A model (model/timbel.va) to the block benches at the corner, then compares its slave f0 with the transistor biquad's across the `vc` window | `f0_err_pct` and every fitted parameter |
 
 The f0 and Q come from the project's Tcl measurement (scripts/bandpass.tcl), which the lock and bpf benches run as their post scripts. Its tests are in tests/ and run with `tclsh tests/run.tcl`. The broken inputs that the tests feed it are files in tests/cases, written by their generator there.
 
-Recorded runs that are too long for CI are make targets whose results stand in records/README.md: `make window` sweeps the `vc` window at every corner, `make injection` measures the ripple that the biquads inject into the gate drivers, `make supplytone` puts a 10 mV, 1 kHz tone on the supply of the running IP, `make pullin-ends` pulls in across the whole window, `make crossings` runs the blocks and the lock at the crossings of the specification's ranges, and `make model-sweep`, `make model-spectrum` and `make model-pullin` run the Verilog-A model. `make datasheet` runs the benches behind the datasheet's curves and draws them with gnuplot (doc/datasheet.rst).
+Recorded runs that are too long for CI, or that look at one effect alone, are make targets whose results stand in records/README.md: `make window` sweeps the `vc` window at every corner, `make levels` measures the supply ripple on `vcm`, `gf`, the wells and `vc` at every corner, `make injection` measures the ripple that the biquads inject into the gate drivers, `make supplytone` puts a 10 mV, 1 kHz tone on the supply of the running IP, `make pullin-ends` pulls in across the whole window, `make crossings` runs the blocks and the lock at the crossings of the specification's ranges, and `make model-sweep`, `make model-spectrum` and `make model-pullin` run the Verilog-A model. `make datasheet` runs the benches behind the datasheet's curves and draws them with gnuplot (doc/datasheet.rst).
 
 ## Using the repository
 
