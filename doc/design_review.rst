@@ -278,7 +278,7 @@ The fix was chosen by analysis before it was built. Levels that track a ``vcm`` 
    * - G6
      - The datasheet gave no input impedance, centre gain, noise density or THD against amplitude.
      - blocks integration
-     - Added from runs (datasheet, sections Inputs and Linearity).
+     - Added from runs (datasheet, sections Driving the inputs and Gain, noise and distortion at the centre). The input load changes by about a fifth from 3 to 10 kHz, not with f0, because each pin drives two transistors of which only the difference follows ``vc``. The THD curve moves the reference with the signal, since the lock bench drives both from one amplitude, so it is no measure of small-signal THD beside a 300 mV reference, and that stays open.
      - ``make datasheet``.
    * - H1
      - The bias pin's 20 MOhm source puts 1% per volt on every current, and the quiet-levels plan passes it into ``vc``'s floor, which is most of ``vc`` at the bottom of the window: 0.61% per volt at tt and 0.81% at ff_cold against 0.5%.
