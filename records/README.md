@@ -99,6 +99,8 @@ The drawing moves f0 and Q by less than 0.03% and 0.2%. The schematic's supply r
 
 ## Pull-in across the window (`make pullin-ends`)
 
+`make pullin-ends` now runs 3 and 10 kHz from both rails at every corner, sixteen runs, and fails on any run that wrote no curve. It has not been run in that form on the committed blocks. The two runs below come from its earlier form.
+
 The pull-in bench runs from the rail farthest from the lock point at the corner where that rail lies farthest in frequency: 3 kHz from the high rail at ff_cold, where the top of the window is near 21 kHz, and 10 kHz from the low rail at ss_hot, where its bottom is near 1.3 kHz. Each run starts the integrator at the rail and lasts 23 ms after its release. The figures come from one run of `make pullin-ends` on the schematic netlists of commit 528f233.
 
 | Corner | fref (kHz) | Rail | vc at start (V) | vc at 6 ms (V) | vc at 22.8 ms (V) | Lock within the run |
