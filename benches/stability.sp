@@ -72,11 +72,13 @@ callpasssumn allpasssumn 0 9.4p
 rallpassp allpassoutp allpasssumn 100meg noisy=0
 rallpassn allpassoutn allpasssump 100meg noisy=0
 
-* integrator of the tuning loop: its 53 pF; the multiplier and the clamps at
-* the summing nodes; vcshift's pair and clamps at the outputs
+* integrator of the tuning loop: its 53 pF and 7.5 pF load; the multiplier and
+* the clamps at the summing nodes; vcshift's pair and clamps at the outputs
 xintegrator integratorinp integratorinn integratoroutp integratoroutn vcm ibintegrator vdd 0 ota
 xintegratorcp integratoroutp integratorsumn cap_cmim w=187.6u l=187.6u m=1
 xintegratorcn integratoroutn integratorsump cap_cmim w=187.6u l=187.6u m=1
+xintegratorloadp integratoroutp integratoroutn cap_cmim w=50u l=50u m=1
+xintegratorloadn integratoroutn integratoroutp cap_cmim w=50u l=50u m=1
 cintegratorsump integratorsump 0 0.5p
 cintegratorsumn integratorsumn 0 0.5p
 cintegratoroutp integratoroutp 0 0.1p

@@ -212,7 +212,7 @@ The wells on their own level, the gate drivers and the new measurement of the lo
 Review of the corners, and of the revision for supply rejection and acquisition
 -------------------------------------------------------------------------------
 
-The corners' work was read as a review reads a design, and a revision of the plan was written for the two open items, supply rejection with mismatch and acquisition across the window. One reviewer who had no part in that revision read the specification and the revision and reported F1 to F5. G1 to G6 come from the reading of the design itself. The supply-rejection fix then chosen, levels built up from vss, changes the architecture, so its plan went to one more reviewer who had no part in it and read only the specification and that plan. That reviewer worked the cases by hand and with single-device ngspice checks on the kit's models, and reported H1 and H2.
+The corners' work was read as a review reads a design, and a revision of the plan was written for the two open items, supply rejection with mismatch and acquisition across the window. One reviewer who had no part in that revision read the specification and the revision and reported F1 to F5. G1 to G6 and I1 come from the reading of the design itself. The supply-rejection fix then chosen, levels built up from vss, changes the architecture, so its plan went to one more reviewer who had no part in it and read only the specification and that plan. That reviewer worked the cases by hand and with single-device ngspice checks on the kit's models, and reported H1 and H2.
 
 The fix was chosen by analysis before it was built. Levels that track a ``vcm`` which follows the supply hold only as far as each follower tracks ``vcm``'s ripple at f0, and faster followers for 100 pF of gates cost about 0.5 mW against 0.28 mW left. So the chosen plan takes the ripple out where it enters. ``gf`` is anchored on vss by a current through rppd, the replica stands on ``gf``, and one one-stage amplifier makes ``well`` and ``vcm`` from the replica through a resistor chain. Built and run in design runs, it met the plan's ripple budgets in the IP's own share but not with the bias pin's source, and its operating points failed in the held copy's pseudo-transient, so it is not in the product (see the design failures, section Levels built up from vss).
 
@@ -290,3 +290,8 @@ The fix was chosen by analysis before it was built. Levels that track a ``vcm`` 
      - minor
      - Confirmed: 14.5 to 22.9 mV/V with the pin's source, 3.3 to 7.4 mV/V without it (design runs of the levels bench).
      - ``make levels``.
+   * - I1
+     - The integrator's op-amp drives only gates, through a feedback factor near 1, so its Miller zero leaves 9.8 to 37.9 deg of differential margin.
+     - blocks stability
+     - 7.5 pF across the integrator's outputs.
+     - Rows integrator_pm_dm and integrator_pm_cm.

@@ -12,6 +12,12 @@ xi sump sumn intp intn vcm ib2 vdd vss ota
 xcp intp sumn cap_cmim w=187.6u l=187.6u
 xcn intn sump cap_cmim w=187.6u l=187.6u
 
+* Load across the outputs, two 3.75 pF plates of opposite sense. The op-amp's
+* Miller zero sits on the load pole of the 25 to 60 pF that it drives in the
+* biquads, while the integrator's own outputs drive only vcshift's gates.
+xloadp intp intn cap_cmim w=50u l=50u
+xloadn intn intp cap_cmim w=50u l=50u
+
 * control voltage, clamps across the integrator capacitors
 xv intp intn sump sumn gtune ivc gfbuf gf well ib3 vdd vss vcshift
 .ends pd

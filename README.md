@@ -130,7 +130,7 @@ Every row of the specification has a plain ngspice deck in benches/, run by `sig
 | `lock` | a phase search on a held copy of the slave finds the integrator's start near lock, the whole IP starts from a supply ramp with `vc` held there, then locks for 2 ms plus a 5 ms window while a 300 mV tone at fref passes the slave, and the held copy is set to the locked `gf - gtune` | f0 error, Q, THD, `vc` settling, loop time constant, power, PSRR, noise (DR), the running slave's centre for its 300 mV tone |
 | `pullin` | the integrator starts at either rail and the loop pulls in to 8 kHz over 23 ms | lock time, settled `vc` |
 | `startup` | a 20 us supply ramp from zero | settling of `vcm` and every op-amp output common mode |
-| `stability` | one op-amp in the biquad's heaviest load | differential and common-mode phase margin, GBW, DC gain, noise |
+| `stability` | the op-amp in each of its five places, with that place's feedback and neighbours: the master's second op-amp (the heaviest load), the slave's second, the first of either biquad, the all-pass and the integrator | differential and common-mode phase margin in each place, GBW, DC gain and noise in the heaviest |
 | `bpf` | the biquad alone with `gtune` set `vc` below the replica's `gf` | f0, Q |
 | `bias`, `vcshift`, `limiter`, `mrc`, `multiplier` | the leaf blocks alone | levels, window, driver impedance, delay, conductance, detector gain |
 | `inputs` | the whole IP with the integrator held where the slave's f0 equals a frequency, for the datasheet | input impedance of `inp`/`inn` and `refp`/`refn`, output noise density at f0 |
