@@ -73,7 +73,7 @@ The corners are those of the specification. At tt the process is typical at 3.3 
 Results
 -------
 
-Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a clean clone of commit 2c06b79). In that run every ``bpf`` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics. Each figure is the worst value over the row's corners, reference frequencies and mismatch samples, with where it occurred.
+Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a clean clone of commit 156a62c). In that run every ``bpf`` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics. Each figure is the worst value over the row's corners, reference frequencies and mismatch samples, with where it occurred.
 
 .. csv-table::
    :header: "Row", "Limit", "Figure", "Source", "Run", "Status"
@@ -82,25 +82,29 @@ Unless a row says otherwise, its figure comes from one CI run (``.ci/run`` on a 
    "Slave f0 error after lock, 5 kHz, typical", "at most 2%", "0.70% (tt)", "drawn slave", "CI run", "met"
    "Slave f0 error after lock, 5 kHz, every corner", "at most 2%", "0.86% (ss_hot)", "drawn slave", "CI run", "met"
    "Locked slave f0 error at 3, 5 and 10 kHz, every corner", "at most 2%", "1.01% (ss_hot, 3 kHz)", "drawn slave", "CI run", "met"
-   "Locked slave f0 error across the mismatch run", "at most 3%", "1.24% (tt, 3 kHz, sample 3)", "drawn slave", "CI run", "met"
+   "Locked slave f0 error across the mismatch run", "at most 3%", "1.63% (tt, 3 kHz, sample 3)", "drawn slave", "CI run", "met"
    "Locked slave Q, lower bound", "at least 4.25", "4.75 (ff_cold, 3 kHz)", "drawn slave", "CI run", "met"
    "Locked slave Q, upper bound", "at most 5.75", "5.15 (ss_hot, 10 kHz)", "drawn slave", "CI run", "met"
    "Slave biquad Q at vc of 0.2 V and 0.5 V, the block alone", "4.25 to 5.75", "4.82 to 5.14", "drawn slave", "CI run, bpf configuration", "met"
    "Lock within 1% of final vc from either integrator rail, 8 kHz", "at most 20 ms", "17.5 ms (ss_hot, low rail)", "drawn slave", "CI run", "met"
    "Period-averaged vc over the last 5 ms of a pull-in", "at most 1%", "0.11% (ss_hot, low rail)", "drawn slave", "CI run", "met"
-   "Period-averaged vc over the last 5 ms of the lock run", "at most 1%", "0.43% (ss_cold, 3 kHz)", "drawn slave", "CI run", "met"
+   "Period-averaged vc over the last 5 ms of the lock run", "at most 1%", "0.42% (ss_cold, 3 kHz)", "drawn slave", "CI run", "met"
    "Supply rejection, worst over 100 Hz to 100 kHz", "at least 40 dB", "50.5 dB (ff_cold, 10 kHz)", "drawn slave", "CI run", "met"
-   "Supply rejection across the mismatch run", "at least 40 dB", "24.9 dB (tt, 3 kHz, sample 1)", "drawn slave", "CI run", "missed, pending"
+   "Supply rejection across the mismatch run", "at least 40 dB", "12.8 dB (tt, 3 kHz, sample 2)", "drawn slave", "CI run", "missed, pending"
    "Supply rejection at 10 kHz (stretch)", "at least 55 dB", "50.5 dB (ff_cold, 10 kHz)", "drawn slave", "CI run", "missed, a stretch goal"
    "THD at 300 mV peak differential at the centre frequency", "at most -46 dBc", "-53.6 dBc (ss_hot, 10 kHz)", "drawn slave", "CI run", "met"
    "Dynamic range, an estimate from .noise with vc held at lock", "at least 54 dB", "54.9 dB (ff_cold, 3 kHz)", "drawn slave", "CI run", "met"
    "Supply power at 3.3 V and 27 C", "at most 2.4 mW", "2.12 mW (tt, 5 kHz)", "drawn slave", "CI run", "met"
-   "Op-amp differential loop phase margin, heaviest load", "at least 55 deg", "66.3 deg (ff_cold)", "schematic", "CI run", "met"
-   "Op-amp common-mode loop phase margin, heaviest load", "at least 45 deg", "65.3 deg (ff_cold)", "schematic", "CI run", "met"
+   "Op-amp differential loop phase margin, heaviest place (the master's second op-amp)", "at least 55 deg", "60.4 deg (ff_cold)", "schematic", "CI run", "met"
+   "Op-amp common-mode loop phase margin, heaviest place", "at least 45 deg", "57.5 deg (ff_cold)", "schematic", "CI run", "met"
+   "Slave's second op-amp, differential and common-mode loop phase margin", "at least 55 and 45 deg", "72.1 and 65.9 deg (ff_cold)", "schematic", "CI run", "met"
+   "First op-amp of either biquad, differential and common-mode loop phase margin", "at least 55 and 45 deg", "67.0 and 64.6 deg (ff_cold)", "schematic", "CI run", "met"
+   "All-pass op-amp, differential and common-mode loop phase margin", "at least 55 and 45 deg", "86.9 and 73.3 deg (ff_cold)", "schematic", "CI run", "met"
+   "Tuning-loop integrator op-amp, differential and common-mode loop phase margin", "at least 55 and 45 deg", "70.3 and 82.9 deg (ff_cold)", "schematic", "CI run", "met"
    "Start-up of vcm and every op-amp output common mode to within 50 mV", "at most 1000 us", "46.9 us (ss_hot)", "drawn slave", "CI run", "met"
    "Model's slave f0 against the transistors', over the vc window", "at most 3%", "0.83% (ss_hot)", "model", "CI run", "met"
 
-Without mismatch, supply rejection comes only from the drawing's small asymmetries, so the mismatch row says how the IP will behave beside the microcontroller's logic. The centre frequencies above are small-signal figures of the held slave. For a 300 mV tone the running slave's centre lies 0.5% to 1.0% lower, within 0.12% of the reference at every corner, so a large signal at the reference frequency sits nearer the centre than a small one (CI run, ``running_f0_hz`` in the lock runs).
+Without mismatch, supply rejection comes only from the drawing's small asymmetries, so the mismatch row says how the IP will behave beside the microcontroller's logic. The centre frequencies above are small-signal figures of the held slave. For a 300 mV tone the running slave's centre lies 0.5% to 1.0% lower, within 0.11% of the reference at every corner, so a large signal at the reference frequency sits nearer the centre than a small one (CI run, ``running_f0_hz`` in the lock runs).
 
 Curves
 ------
@@ -216,6 +220,6 @@ Met and pending
 
 Only a last line of SIGNOFF PASS from the sign-off command is signed off. In the CI run the drawn slave's configuration ended in SIGNOFF PASS, with DRC and LVS clean and its Q met on the extracted biquad. The configuration of the whole IP ended in SIGNOFF OPEN, which means that every row it missed stands in the pending list with its reason.
 
-Every row of the specification is met at every corner on the drawn slave except supply rejection across the mismatch run, where the five samples read 24.9 to 38.0 dB at 3 and 10 kHz against 40 dB. The first op-amp's input offset stands as a DC level of up to about 90 mV inside the biquad at the low control voltages of 3 kHz, and supply ripple modulates the MRC units' conductance, because their gate levels follow the channels' common mode at only about half its ripple near the centre frequency. The filter then passes the product at its centre frequency. Levels built up from vss, which do not follow the supply, raised the worst sample to 38.1 dB and the nominal part to 65 dB in design runs, but their operating points failed in the held copy's analyses, so they are not in the product.
+Every row of the specification is met at every corner on the drawn slave except supply rejection across the mismatch run, where the five samples read 12.8 to 52.4 dB at 3 and 10 kHz against 40 dB, seven of the ten readings below it. The first op-amp's input offset stands as a DC level of up to about 90 mV inside the biquad at the low control voltages of 3 kHz, and supply ripple modulates the MRC units' conductance, because their gate levels follow the channels' common mode at only about half its ripple near the centre frequency. The filter then passes the product at its centre frequency. Levels built up from vss, which do not follow the supply, raised the worst sample to 38.1 dB and the nominal part to 65 dB in design runs, but their operating points failed in the held copy's analyses, so they are not in the product.
 
-The pull-in time is specified at 8 kHz. Across the whole window the loop is slower far from lock: 3 kHz from the high rail at ff_cold and 10 kHz from the low rail at ss_hot were still pulling in at the end of 23 ms runs (Recorded runs, section Pull-in across the window). In a mismatch run the held copy that measures f0, Q, supply rejection and noise carries its own mismatch, so it stands for a slave with the same spread rather than for the running slave itself. The running slave's phase at the reference, against the held copy's, puts the running slave's own f0 error at 0.52% to 1.42% in the fifteen samples, against the held copies' 0.35% to 1.49% (CI run, and Recorded runs, section Running slave against the held copy).
+The pull-in time is specified at 8 kHz. Across the whole window the loop is slower far from lock: 3 kHz from the high rail at ff_cold and 10 kHz from the low rail at ss_hot were still pulling in at the end of 23 ms runs (Recorded runs, section Pull-in across the window). In a mismatch run the held copy that measures f0, Q, supply rejection and noise carries its own mismatch, so it stands for a slave with the same spread rather than for the running slave itself. The running slave's phase at the reference, against the held copy's, puts the running slave's centre for its 300 mV tone within -0.39% to +0.75% of the reference in the fifteen samples, while the held copies' f0 errors read 0.02% to 1.63% (CI run, and Recorded runs, section Running slave against the held copy).

@@ -27,76 +27,84 @@ The filter is a fully balanced TQE bandpass biquad whose resistors are MRC cells
 
 ## Results
 
-The tables below come from one run of `.ci/run` on a clean clone of commit 2c06b79 (8 cores), while other simulations shared the machine. Every `bpf` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics, which signoff's table calls "on the schematic". The first table is signoff's spec/table.md of signoff/timbel.toml, and signoff/pending gives each open row's reason and best figure. signoff/bpf.toml, which signs off the drawn slave on its own, ended in SIGNOFF PASS in the same run, and signoff/timbel.toml ended in SIGNOFF OPEN, with supply rejection across the mismatch run the one row missed. The stretch row psrr_10k, which gates nothing, missed its 55 dB at 50.5 dB. Only SIGNOFF PASS is signed off. The commits after 2c06b79 change documents, the pending list's reasons and the datasheet's bench and plots, which CI does not run.
+The tables below come from one run of `.ci/run` on a clean clone of commit 156a62c (8 cores, otherwise idle). Every `bpf` of the benches, the slave, the master and the held copy, is the cell extracted from the drawing, and the other blocks are simulated from their schematics, which signoff's table calls "on the schematic". The first table is signoff's spec/table.md of signoff/timbel.toml, and signoff/pending gives each open row's reason and best figure. signoff/bpf.toml, which signs off the drawn slave on its own, ended in SIGNOFF PASS in the same run, and signoff/timbel.toml ended in SIGNOFF OPEN, with supply rejection across the mismatch run the one row missed. The stretch row psrr_10k, which gates nothing, missed its 55 dB at 50.5 dB. Only SIGNOFF PASS is signed off. The op-amp rows after the model's come from signoff/timbel.toml itself and hold each of the op-amp's other places to the limits of the two locked op-amp rows, which read its heaviest place. The commits after 156a62c change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Slave f0 error after lock, 5 kHz reference, typical corner (transistors) | at most 2 | 0.713 | % | tt fref=5000 | 0.713 | 0.713 | met on the schematic |
-| Slave f0 error after lock, 5 kHz reference, every corner (transistors) | at most 2 | 0.8597 | % | ss_hot fref=5000 | 0.5396 | 0.8597 | met on the schematic |
-| Locked slave f0 error at 3, 5 and 10 kHz, extracted slave (transistors) | at most 2 | 1.0145 | % | ss_hot fref=3000 | 0.4731 | 1.0145 | met on the schematic |
-| Locked slave f0 error across the fixed-seed mismatch run, extracted slave (transistors) | at most 3 | 1.2421 | % | tt fref=3000 sample 3 | 0.0255 | 1.2421 | met on the schematic |
+| Slave f0 error after lock, 5 kHz reference, typical corner (transistors) | at most 2 | 0.7095 | % | tt fref=5000 | 0.7095 | 0.7095 | met on the schematic |
+| Slave f0 error after lock, 5 kHz reference, every corner (transistors) | at most 2 | 0.8607 | % | ss_hot fref=5000 | 0.5331 | 0.8607 | met on the schematic |
+| Locked slave f0 error at 3, 5 and 10 kHz, extracted slave (transistors) | at most 2 | 1.0145 | % | ss_hot fref=3000 | 0.4782 | 1.0145 | met on the schematic |
+| Locked slave f0 error across the fixed-seed mismatch run, extracted slave (transistors) | at most 3 | 1.6258 | % | tt fref=3000 sample 3 | 0.0182 | 1.6258 | met on the schematic |
 | Locked slave Q, lower bound (5 less 15%) (transistors) | at least 4.25 | 4.7488 |  | ff_cold fref=3000 | 4.7488 | 5.1508 | met on the schematic |
 | Locked slave Q, upper bound (5 plus 15%) (transistors) | at most 5.75 | 5.1508 |  | ss_hot fref=10000 | 4.7488 | 5.1508 | met on the schematic |
 | Time after which the control voltage, averaged over each reference period, stays within 1% of its final value, from either integrator rail, 8 kHz (transistors) | at most 20 | 17.5 | ms | ss_hot fref=8000 rail=0 | 7 | 17.5 | met on the schematic |
-| Peak-to-peak of the period-averaged control voltage over the last 5 ms after a pull-in, in % of its final value (no sustained oscillation) (transistors) | at most 1 | 0.1065 | % | ss_hot fref=8000 rail=0 | 0.00057516 | 0.1065 | met on the schematic |
-| Peak-to-peak of the period-averaged control voltage over the last 5 ms of the lock run, in % of its final value (tuning loop stability) (transistors) | at most 1 | 0.43205 | % | ss_cold fref=3000 | 0.0019053 | 0.43205 | met on the schematic |
-| Supply to differential output rejection, -20 log10 of differential output over supply ripple, worst over 100 Hz to 100 kHz (transistors) | at least 40 | 50.454 | dB | ff_cold fref=10000 | 50.454 | 52.707 | met on the schematic |
-| Supply rejection across the fixed-seed mismatch run, worst over 100 Hz to 100 kHz (transistors) | at least 40 | 24.94 | dB | tt fref=3000 sample 1 | 24.94 | 38.004 | missed on the schematic |
+| Peak-to-peak of the period-averaged control voltage over the last 5 ms after a pull-in, in % of its final value (no sustained oscillation) (transistors) | at most 1 | 0.10666 | % | ss_hot fref=8000 rail=0 | 3.5948e-05 | 0.10666 | met on the schematic |
+| Peak-to-peak of the period-averaged control voltage over the last 5 ms of the lock run, in % of its final value (tuning loop stability) (transistors) | at most 1 | 0.4217 | % | ss_cold fref=3000 | 0.00057394 | 0.4217 | met on the schematic |
+| Supply to differential output rejection, -20 log10 of differential output over supply ripple, worst over 100 Hz to 100 kHz (transistors) | at least 40 | 50.454 | dB | ff_cold fref=10000 | 50.454 | 52.71 | met on the schematic |
+| Supply rejection across the fixed-seed mismatch run, worst over 100 Hz to 100 kHz (transistors) | at least 40 | 12.839 | dB | tt fref=3000 sample 2 | 12.839 | 52.376 | missed on the schematic |
 | Supply rejection at 10 kHz (stretch) | at least 55 | 50.528 | dB | ff_cold fref=10000 | 50.528 | 65.959 | missed on the schematic (stretch) |
-| THD of the locked slave at 300 mV peak differential at the centre frequency (transistors) | at most -46 | -53.566 | dBc | ss_hot fref=10000 | -65.103 | -53.566 | met on the schematic |
-| Signal (300 mV peak, taken as 212 mV rms) over differential output noise from f0/2 to 2 f0, an estimate from .noise with the control voltage held at lock, extracted slave | at least 54 | 54.87 | dB | ff_cold fref=3000 | 54.87 | 62.022 | met on the schematic |
+| THD of the locked slave at 300 mV peak differential at the centre frequency (transistors) | at most -46 | -53.606 | dBc | ss_hot fref=10000 | -65.356 | -53.606 | met on the schematic |
+| Signal (300 mV peak, taken as 212 mV rms) over differential output noise from f0/2 to 2 f0, an estimate from .noise with the control voltage held at lock, extracted slave | at least 54 | 54.871 | dB | ff_cold fref=3000 | 54.871 | 62.022 | met on the schematic |
 | Supply power of the locked IP at typical, 3.3 V, 27 C, from a transient (transistors) | at most 2.4 | 2.1158 | mW | tt fref=5000 | 2.1158 | 2.1158 | met on the schematic |
-| Op-amp differential loop phase margin in its heaviest load (transistors) | at least 55 | 66.348 | deg | ff_cold | 66.348 | 73.273 | met on the schematic |
-| Op-amp common-mode feedback loop phase margin in its heaviest load (transistors) | at least 45 | 65.252 | deg | ff_cold | 65.252 | 72.123 | met on the schematic |
-| Time from the supply ramp until vcm and every op-amp output common mode are within 50 mV of final (transistors) | at most 1000 | 46.887 | us | ss_hot | 39.424 | 46.887 | met on the schematic |
+| Op-amp differential loop phase margin in its heaviest load (transistors) | at least 55 | 60.375 | deg | ff_cold | 60.375 | 67.391 | met on the schematic |
+| Op-amp common-mode feedback loop phase margin in its heaviest load (transistors) | at least 45 | 57.509 | deg | ff_cold | 57.509 | 64.745 | met on the schematic |
+| Time from the supply ramp until vcm and every op-amp output common mode are within 50 mV of final (transistors) | at most 1000 | 46.887 | us | ss_hot | 39.425 | 46.887 | met on the schematic |
 | Verilog-A model's slave f0 against the transistors', worst over the control voltage window | at most 3 | 0.8321 | % | ss_hot | 0.1932 | 0.8321 | met on the schematic |
+| Tuning-loop integrator op-amp differential loop phase margin in its own feedback and loads (transistors) | at least 55 | 70.252 | deg | ff_cold | 70.252 | 76.781 | met on the schematic |
+| Tuning-loop integrator op-amp common-mode feedback loop phase margin in its own feedback and loads (transistors) | at least 45 | 82.868 | deg | ff_cold | 82.868 | 89.264 | met on the schematic |
+| Slave's second op-amp differential loop phase margin in its own feedback and loads (transistors) | at least 55 | 72.131 | deg | ff_cold | 72.131 | 81.076 | met on the schematic |
+| Slave's second op-amp common-mode feedback loop phase margin in its own feedback and loads (transistors) | at least 45 | 65.917 | deg | ff_cold | 65.917 | 73.844 | met on the schematic |
+| First op-amp of either biquad, differential loop phase margin in its own feedback and loads (transistors) | at least 55 | 67.037 | deg | ff_cold | 67.037 | 73.696 | met on the schematic |
+| First op-amp of either biquad, common-mode feedback loop phase margin in its own feedback and loads (transistors) | at least 45 | 64.568 | deg | ff_cold | 64.568 | 71.421 | met on the schematic |
+| All-pass op-amp differential loop phase margin in its own feedback and loads (transistors) | at least 55 | 86.942 | deg | ff_cold | 86.942 | 94.503 | met on the schematic |
+| All-pass op-amp common-mode feedback loop phase margin in its own feedback and loads (transistors) | at least 45 | 73.258 | deg | ff_cold | 73.258 | 80.139 | met on the schematic |
 
-The lock bench's figures from that run follow, per corner, reference frequency and mismatch sample. f0 error, Q, supply rejection and noise come from the held slave copy, and THD, settling and power from the running IP. The centre for the tone is the running slave's centre for its 300 mV tone, from its phase at fref against the held copy's, as a signed difference from fref. The bench measures supply rejection and noise at 3 and 10 kHz only.
+The lock bench's figures from that run follow, per corner, reference frequency and mismatch sample. f0 error, Q, supply rejection and noise come from the held slave copy, and THD, settling and power from the running IP. The centre for the tone is the running slave's centre for its 300 mV tone, from its phase at fref against the held copy's, as a signed difference from fref. The bench measures supply rejection and noise at 3 and 10 kHz only. The integrator's two load capacitors of commit 156a62c shift the mismatch draw of every device instantiated after them, so the mismatch samples below are other parts than those of earlier runs. Without mismatch the f0 errors moved by at most 0.01%, supply rejection and THD by at most 0.3 dB, and Q, DR, power and the pull-in times not at all in the digits shown.
 
 | Corner | fref (kHz) | Sample | f0 error (%) | Centre for the tone (%) | Q | THD (dBc) | vc settled (%) | PSRR (dB) | DR (dB) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 |  | 0.78 | -0.07 | 4.90 | -61.3 | 0.246 | 51.7 | 56.1 | 2.11 |
-| tt | 3 | 1 | 0.69 | -0.32 | 5.01 | -59.2 | 0.187 | 24.9 | 56.0 | 2.12 |
-| tt | 3 | 2 | 0.28 | -0.43 | 5.01 | -53.6 | 0.163 | 27.5 | 55.7 | 2.11 |
-| tt | 3 | 3 | 1.24 | 0.71 | 5.04 | -56.6 | 0.131 | 27.0 | 56.0 | 2.11 |
-| tt | 3 | 4 | 0.86 | 0.20 | 4.76 | -58.2 | 0.237 | 30.2 | 56.1 | 2.11 |
-| tt | 3 | 5 | 0.03 | -0.23 | 5.19 | -53.3 | 0.243 | 35.1 | 55.6 | 2.08 |
-| tt | 5 |  | 0.71 | -0.04 | 4.94 | -57.3 | 0.027 |  |  | 2.12 |
-| tt | 5 | 1 | 0.61 | -0.20 | 5.03 | -56.7 | 0.023 |  |  | 2.13 |
-| tt | 5 | 2 | 0.58 | -0.25 | 4.99 | -54.8 | 0.031 |  |  | 2.12 |
-| tt | 5 | 3 | 1.06 | 0.49 | 5.02 | -57.0 | 0.039 |  |  | 2.12 |
-| tt | 5 | 4 | 0.76 | 0.09 | 4.84 | -56.5 | 0.030 |  |  | 2.11 |
-| tt | 5 | 5 | 0.39 | -0.14 | 5.07 | -55.8 | 0.027 |  |  | 2.09 |
-| tt | 10 |  | 0.63 | 0.04 | 5.01 | -55.0 | 0.003 | 51.0 | 60.7 | 2.14 |
-| tt | 10 | 1 | 0.58 | -0.03 | 5.07 | -54.6 | 0.005 | 33.1 | 60.7 | 2.15 |
-| tt | 10 | 2 | 0.54 | -0.07 | 5.00 | -54.4 | 0.003 | 34.3 | 60.7 | 2.14 |
-| tt | 10 | 3 | 0.93 | 0.36 | 5.05 | -55.2 | 0.002 | 36.8 | 60.7 | 2.14 |
-| tt | 10 | 4 | 0.58 | 0.03 | 4.95 | -54.8 | 0.002 | 37.0 | 60.7 | 2.13 |
-| tt | 10 | 5 | 0.45 | 0.01 | 5.08 | -54.8 | 0.001 | 38.0 | 60.6 | 2.11 |
-| ss_hot | 3 |  | 1.01 | -0.02 | 5.01 | -54.6 | 0.193 | 52.3 | 57.2 | 1.90 |
-| ss_hot | 5 |  | 0.86 | -0.03 | 5.06 | -53.3 | 0.065 |  |  | 1.91 |
+| tt | 3 |  | 0.78 | -0.07 | 4.90 | -61.3 | 0.248 | 51.7 | 56.1 | 2.11 |
+| tt | 3 | 1 | 0.51 | -0.31 | 5.09 | -59.2 | 0.195 | 27.4 | 56.0 | 2.13 |
+| tt | 3 | 2 | 0.52 | -0.39 | 5.50 | -53.7 | 0.171 | 12.8 | 55.1 | 2.11 |
+| tt | 3 | 3 | 1.63 | 0.75 | 4.85 | -57.0 | 0.161 | 50.6 | 56.2 | 2.11 |
+| tt | 3 | 4 | 0.78 | 0.18 | 5.03 | -58.4 | 0.224 | 31.1 | 55.9 | 2.11 |
+| tt | 3 | 5 | 0.02 | -0.24 | 4.85 | -53.4 | 0.249 | 36.3 | 56.0 | 2.08 |
+| tt | 5 |  | 0.71 | -0.04 | 4.94 | -57.3 | 0.026 |  |  | 2.12 |
+| tt | 5 | 1 | 0.53 | -0.19 | 5.07 | -56.6 | 0.027 |  |  | 2.14 |
+| tt | 5 | 2 | 0.37 | -0.24 | 5.21 | -55.0 | 0.054 |  |  | 2.12 |
+| tt | 5 | 3 | 1.29 | 0.50 | 4.93 | -57.0 | 0.041 |  |  | 2.11 |
+| tt | 5 | 4 | 0.72 | 0.09 | 5.01 | -56.6 | 0.028 |  |  | 2.11 |
+| tt | 5 | 5 | 0.07 | -0.14 | 4.89 | -55.9 | 0.031 |  |  | 2.09 |
+| tt | 10 |  | 0.63 | 0.04 | 5.01 | -55.0 | 0.001 | 51.0 | 60.7 | 2.14 |
+| tt | 10 | 1 | 0.54 | -0.03 | 5.10 | -54.7 | 0.005 | 35.6 | 60.7 | 2.16 |
+| tt | 10 | 2 | 0.36 | -0.08 | 5.09 | -54.5 | 0.003 | 21.7 | 60.6 | 2.14 |
+| tt | 10 | 3 | 1.01 | 0.36 | 5.02 | -55.2 | 0.004 | 52.4 | 60.7 | 2.13 |
+| tt | 10 | 4 | 0.59 | 0.03 | 5.05 | -54.9 | 0.003 | 38.0 | 60.7 | 2.13 |
+| tt | 10 | 5 | 0.09 | 0.01 | 4.95 | -54.8 | 0.001 | 45.3 | 60.6 | 2.11 |
+| ss_hot | 3 |  | 1.01 | -0.02 | 5.01 | -54.6 | 0.198 | 52.3 | 57.2 | 1.90 |
+| ss_hot | 5 |  | 0.86 | -0.03 | 5.06 | -53.4 | 0.066 |  |  | 1.91 |
 | ss_hot | 10 |  | 0.74 | 0.07 | 5.15 | -53.6 | 0.003 | 51.6 | 61.3 | 1.93 |
-| ss_cold | 3 |  | 0.85 | -0.10 | 4.84 | -58.5 | 0.432 | 52.7 | 57.2 | 1.90 |
-| ss_cold | 5 |  | 0.79 | -0.05 | 4.87 | -56.4 | 0.056 |  |  | 1.90 |
+| ss_cold | 3 |  | 0.86 | -0.10 | 4.84 | -58.5 | 0.422 | 52.7 | 57.2 | 1.90 |
+| ss_cold | 5 |  | 0.79 | -0.05 | 4.87 | -56.4 | 0.066 |  |  | 1.90 |
 | ss_cold | 10 |  | 0.70 | 0.03 | 4.93 | -54.1 | 0.002 | 52.2 | 62.0 | 1.92 |
-| ff_cold | 3 |  | 0.47 | -0.11 | 4.75 | -65.1 | 0.338 | 51.1 | 54.9 | 2.33 |
-| ff_cold | 5 |  | 0.54 | -0.07 | 4.78 | -60.1 | 0.048 |  |  | 2.33 |
+| ff_cold | 3 |  | 0.48 | -0.11 | 4.75 | -65.4 | 0.345 | 51.2 | 54.9 | 2.33 |
+| ff_cold | 5 |  | 0.53 | -0.07 | 4.78 | -60.1 | 0.048 |  |  | 2.33 |
 | ff_cold | 10 |  | 0.53 | 0.00 | 4.84 | -57.4 | 0.006 | 50.5 | 60.0 | 2.35 |
 
 The pull-in bench starts the integrator at either rail with an 8 kHz reference and runs 23 ms after its release.
 
 | Corner | Rail | vc at start (V) | vc final (V) | Lock (ms) | Settled (%) |
 |---|---|---|---|---|---|
-| tt | low | 0.075 | 0.317 | 13.00 | 0.008 |
-| tt | high | 0.739 | 0.317 | 7.38 | 0.005 |
-| ss_hot | low | 0.080 | 0.444 | 17.50 | 0.106 |
+| tt | low | 0.075 | 0.317 | 13.00 | 0.006 |
+| tt | high | 0.739 | 0.317 | 7.38 | 0.004 |
+| ss_hot | low | 0.080 | 0.444 | 17.50 | 0.107 |
 | ss_hot | high | 0.794 | 0.444 | 8.00 | 0.002 |
-| ss_cold | low | 0.088 | 0.278 | 9.25 | 0.002 |
+| ss_cold | low | 0.088 | 0.278 | 9.25 | <0.001 |
 | ss_cold | high | 0.771 | 0.278 | 7.50 | 0.001 |
-| ff_cold | low | 0.073 | 0.216 | 8.12 | 0.009 |
+| ff_cold | low | 0.073 | 0.216 | 8.12 | 0.011 |
 | ff_cold | high | 0.683 | 0.216 | 7.00 | 0.009 |
 
-The whole of CI (`.ci/run` on that clean clone, 8 cores) took 70 min 26 s of wall time and 314.1 minutes of CPU (user time 18845 s), while other simulations kept about twelve processes running on the eight cores. That is over the budget of 150 CPU-minutes, and it does not measure the budget, since the same simulations took 118.1 to 140.9 CPU-minutes in earlier runs on an otherwise idle machine, and CPU time here grows with the machine's load. The next CI run on an idle machine has to show the budget again.
+The whole of CI (`.ci/run` on that clean clone, 8 cores, with no other load on the machine) took 16 min 50 s of wall time and 120.0 minutes of CPU (user time 7200 s), against the budget of 150 CPU-minutes.
 
 ## Blocks
 

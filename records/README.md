@@ -128,9 +128,9 @@ In the five mismatch samples at 3 kHz (300 mV, 30 degrees), the running slave's 
 
 ## Crossings (`make crossings`)
 
-The block benches at the crossings of the specification's ranges (ss_cold_high, ss at -40 C and 3.6 V; ff_hot_low, ff at 85 C and 3.0 V; ff_wcs, ff with wcs passives at -40 C and 3.6 V; ss_bcs, ss with bcs passives at 85 C and 3.0 V), the lock bench at 3 and 10 kHz there, and the start-up bench with a 1 ms supply ramp at the four corners. The figures below come from the commands of `make crossings` on commit 528f233 with the netlists of that commit. The `bias` bench first failed at every crossing with "argument out of range for divide", because the records configuration then set a 5 ms pseudo-transient for every operating point, under which its 3-point DC sweep gave one point. The configuration now leaves that setting to the benches that need it, and the `bias` rows come from its rerun.
+The block benches at the crossings of the specification's ranges (ss_cold_high, ss at -40 C and 3.6 V; ff_hot_low, ff at 85 C and 3.0 V; ff_wcs, ff with wcs passives at -40 C and 3.6 V; ss_bcs, ss with bcs passives at 85 C and 3.0 V), the lock bench at 3 and 10 kHz there, and the start-up bench with a 1 ms supply ramp at the four corners. The figures below come from the commands of `make crossings` on commit 528f233 with the netlists of that commit. The `bias` bench first failed at every crossing with "argument out of range for divide", because the records configuration then set a 5 ms pseudo-transient for every operating point, under which its 3-point DC sweep gave one point. The configuration now leaves that setting to the benches that need it, and the `bias` rows come from its rerun. The `stability` rows come from the same command on commit 156a62c, whose bench places the op-amp in each of its five places.
 
-Every block works at every crossing, and no row is missed.
+Every block works at every crossing, and no row is missed. The master's second op-amp, which drives the all-pass, keeps about 0.5 deg above the 55 deg of differential margin at ff_hot_low and ss_bcs. Its bench loads return to ground where in place they return to other op-amps' nodes, which loads it more than in place, and the slave's second op-amp, with less load, reads 66.6 deg or more there.
 
 | Bench | Figure | ss_cold_high | ff_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|
@@ -141,7 +141,11 @@ Every block works at every crossing, and no row is missed.
 | limiter | swing over vc, delay (ns) | 1.06, 96 | 0.89, 87 | 1.07, 102 | 0.88, 83 |
 | mrc | beta (uA/V2) | 0.752 | 0.538 | 0.797 | 0.504 |
 | multiplier | gain (nA/V2) | 193 | 128 | 206 | 121 |
-| stability | differential, common-mode phase margin (deg) | 73.3, 72.2 | 61.0, 61.1 | 73.2, 71.7 | 60.8, 61.9 |
+| stability | master's second op-amp, differential and common-mode phase margin (deg) | 67.4, 64.9 | 55.6, 53.4 | 67.7, 64.3 | 55.5, 54.2 |
+| stability | slave's second op-amp (deg) | 81.1, 73.9 | 66.7, 61.8 | 81.4, 73.5 | 66.6, 62.6 |
+| stability | first op-amp of either biquad (deg) | 73.7, 71.5 | 61.7, 60.4 | 73.7, 71.0 | 61.5, 61.3 |
+| stability | all-pass op-amp (deg) | 94.6, 80.2 | 81.1, 69.4 | 95.2, 79.9 | 80.8, 70.1 |
+| stability | integrator op-amp (deg) | 72.4, 89.3 | 70.5, 79.6 | 68.8, 89.2 | 70.9, 80.0 |
 | startup | settling after a 20 us ramp (us) | 50.7 | 36.6 | 52.1 | 35.3 |
 
 The lock bench at the crossings, schematic:
