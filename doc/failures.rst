@@ -176,7 +176,7 @@ Two things kept the design out of the product. The overdrive chosen to keep THD 
 Integrator op-amp without the load of its compensation
 ------------------------------------------------------
 
-The op-amp's Miller network, 3 pF with 19 kOhm of rppd, puts its left-half-plane zero near 3 MHz, on the load pole of the 25 to 60 pF that the op-amps of the biquads and the all-pass drive. The tuning loop's integrator drives only ``vcshift``'s gates, and its 53 pF capacitors give it a feedback factor near 1. Above the zero its loop gain levelled off near gm1 (Rz - 1/gm2), about 1.2, and crossed unity at 20 to 28 MHz, where the parasitic poles had taken the phase. Its differential margin read 28.3, 37.9, 9.8 and 16.7 deg at tt, ss_hot, ss_cold and ff_cold, and 5.1 deg at ff_wcs (stability bench with the integrator's place). The stability bench had loaded the op-amp only as a biquad's second op-amp and taken that as the worst case. Held near lock in the whole IP and probed at the integrator's inputs, the integrator read 25.2 to 25.5, 34.4 to 34.9 and 8.0 to 8.2 deg at tt, ss_hot and ss_cold (design runs at two control voltages).
+The op-amp's Miller network, 3 pF with 19 kOhm of rppd, puts its left-half-plane zero near 3 MHz, on the load pole of the 25 to 60 pF that the op-amps of the biquads drive. The tuning loop's integrator drives only ``vcshift``'s gates, and its 53 pF capacitors give it a feedback factor near 1. Above the zero its loop gain levelled off near gm1 (Rz - 1/gm2), about 1.2, and crossed unity at 20 to 28 MHz, where the parasitic poles had taken the phase. Its differential margin read 28.3, 37.9, 9.8 and 16.7 deg at tt, ss_hot, ss_cold and ff_cold, and 5.1 deg at ff_wcs (stability bench with the integrator's place). The stability bench had loaded the op-amp only as a biquad's second op-amp and taken that as the worst case. Held near lock in the whole IP and probed at the integrator's inputs, the integrator read 25.2 to 25.5, 34.4 to 34.9 and 8.0 to 8.2 deg at tt, ss_hot and ss_cold (design runs at two control voltages).
 
 A change of the compensation was tried first. With 5 pF and 10 kOhm the zero lies above the crossover with either load, and the second op-amp in the bench's former load, the first op-amp, the all-pass and the integrator kept at least 62 deg at the four corners and the crossings (design runs). But the slave's Q fell by 5.6% to 7.5% at every control voltage and corner, to 4.38 at ff_cold and 0.085 V, and its f0 by 1.1% to 1.9% (``bpf`` bench on the schematic at 0.085, 0.3 and 0.66 V), because the op-amps' finite gain at f0 sets part of Q (see Q below 5 on the schematic). That change would need a new C2 trim and a redrawn slave, so the compensation stays as it was.
 
