@@ -42,7 +42,7 @@ Pins
      - filtered signal, differential, for a load of 5 pF on each side
    * - ``vcm``
      - output
-     - common-mode level for the stages that drive the inputs, 13/18 of ``vdd`` (2.38 V at 3.3 V)
+     - common-mode level for the stages that drive the inputs, 13/18 of ``vdd`` (2.38 V at 3.3 V). It is the bias divider's tap, about 166 kOhm with 34 pF on chip, for gate loads only, with no DC current and no added capacitor.
 
 Operating conditions
 --------------------
@@ -67,6 +67,8 @@ Every figure below was simulated in the conditions of this table. The benches fe
      - 10 kOhm on each side, common mode at ``vcm``, 300 mV peak differential for THD
    * - Load
      - 5 pF from each output to ground
+   * - ``vcm``
+     - no load, so every figure is for an unloaded ``vcm``
 
 The corners are those of the specification. At tt the process is typical at 3.3 V and 27 C. At ss_hot it is slow with worst-case passives at 3.0 V and 85 C, at ss_cold the same at -40 C, and at ff_cold it is fast with best-case passives at 3.6 V and -40 C.
 
@@ -124,7 +126,7 @@ The curves come from one run of ``make datasheet`` on commit 8f02a93, which runs
 .. figure:: datasheet_window.png
    :width: 640
 
-   The control voltage against the integrator's differential output at the four corners (``make datasheet``, ``vcshift`` bench, every corner). Beyond about 1 V either side the control voltage stops at the ends of its window, 0.071 to 0.086 V at the bottom and 0.67 to 0.79 V at the top, which cover 3 to 10 kHz with 10% to spare at every corner (Recorded runs, section Control-voltage window).
+   The control voltage against the integrator's differential output at the four corners (``make datasheet``, ``vcshift`` bench, every corner). Beyond about 1 V either side the control voltage stops at the ends of its window, 0.071 to 0.086 V at the bottom and 0.67 to 0.79 V at the top, which cover 3 to 10 kHz at every corner, with the least room below 3 kHz at ff_cold (Recorded runs, section Control-voltage window).
 
 .. figure:: bpf_layout.png
    :width: 640

@@ -111,7 +111,7 @@ The first cut was read as a review reads a design, from its netlists, benches, r
    * - C1
      - The ``vc`` window spans 0.12 to 0.60 V, a ratio of 4 to 5, against about 7.8 for 3 to 10 kHz with 10% to spare over the corners. The loop rested on a clamp at tt 3 kHz and at ss_hot 3 and 10 kHz.
      - blocks f0 rows
-     - The MRC wells sit on a buffered level one divider unit above ``vcm`` (a new output ``well`` of ``bias``), and the ``gf`` replica's body on the same level, which lifts ``gf`` by about 0.27 V. ``vcshift`` has wider sinks, a lower floor current and a slope of 0.30 V/V. The window is 2.51 to 14.1 kHz at the binding corners.
+     - The MRC wells sit on a buffered level one divider unit above ``vcm`` (a new output ``well`` of ``bias``), and the ``gf`` replica's body on the same level, which lifts ``gf`` by about 0.27 V. ``vcshift`` has wider sinks, a lower floor current and a slope of 0.30 V/V. The window covers 3 to 10 kHz at every corner.
      - ``make window`` at every corner (Recorded runs, section Control-voltage window); rows f0_locked and function_corners at 3, 5 and 10 kHz.
    * - C2
      - The limiter needs about 7 mV for full swing and has a 3-sigma offset near 9.5 mV, while the master's output far from lock is a few millivolts, so pull-in can stall.

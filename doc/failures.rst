@@ -80,7 +80,7 @@ ngspice's ``onoise_total`` for the held copy read NaN while every point of its o
 Wells at vdd capped the window
 ------------------------------
 
-With the MRC wells at vdd the units' threshold carried about 0.28 V of body effect, so ``gf`` stood at 0.75 V at ss_hot. At the top of the window ``gtune`` fell to about 0.2 V, the 2/4 sink in ``vcshift`` left saturation, and ``vc`` stopped at 0.51 V. The wells now sit on a buffered level one divider unit above ``vcm``, and ``vcshift``'s sinks are 16/4. ``gf`` is 1.015 V at ss_hot, and the window covers 2.51 to 14.1 kHz at its binding corners (``make window``).
+With the MRC wells at vdd the units' threshold carried about 0.28 V of body effect, so ``gf`` stood at 0.75 V at ss_hot. At the top of the window ``gtune`` fell to about 0.2 V, the 2/4 sink in ``vcshift`` left saturation, and ``vc`` stopped at 0.51 V. The wells now sit on a buffered level one divider unit above ``vcm``, and ``vcshift``'s sinks are 16/4. ``gf`` is 1.015 V at ss_hot, and the window covers 3 to 10 kHz at every corner (``make window``).
 
 Passive hold on ``gtune``
 -------------------------

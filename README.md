@@ -23,7 +23,7 @@ The filter is a fully balanced TQE bandpass biquad whose resistors are MRC cells
 | `refp`, `refn` | input | reference tone, 300 mV peak differential, common mode at `vcm` |
 | `inp`, `inn` | input | signal, common mode at `vcm` |
 | `outp`, `outn` | output | filtered signal, 5 pF per side |
-| `vcm` | output | common-mode level for the driving stages, 13/18 of vdd |
+| `vcm` | output | common-mode level for the driving stages, 13/18 of vdd, from the bias divider's tap of about 166 kOhm with 34 pF on chip. It takes gate loads only, with no DC current and no added capacitor, and every figure is for an unloaded `vcm`. |
 
 ## Results
 

@@ -17,7 +17,7 @@ The `gf` column is the `bias` bench at each corner. The MRC wells sit one divide
 
 At the clamps themselves the driver's output stage leaves saturation at the two 3.0 V corners, with errors of 15 mV (ss_hot, `gtune` at 0.24 V) and 23 mV (ss_cold, 0.14 V), which only rounds the top of the window beyond the lock points.
 
-The `mrc` bench, with `gf` and the wells from `bias`, gives the unit's beta as 0.626, 0.504, 0.773 and 0.797 uA/V2 at tt, ss_hot, ss_cold and ff_cold. With C of 20 pF (22 pF and 18 pF at the wcs and bcs capacitor corners), f0 per volt of `vc` is 24.9, 18.2, 28.0 and 35.2 kHz/V, and the window in frequency is as follows.
+The `mrc` bench, with `gf` and the wells from `bias`, gives the unit's beta as 0.626, 0.504, 0.773 and 0.797 uA/V2 at tt, ss_hot, ss_cold and ff_cold. With C of 20 pF (22 pF and 18 pF at the wcs and bcs capacitor corners), f0 per volt of `vc` is 24.9, 18.2, 28.0 and 35.2 kHz/V. The table below is an estimate of the window in frequency from the unit's beta, f0 per volt times `vc`, and not a run of the biquad. It reads the bottom end low.
 
 | Corner | f0 per volt (kHz/V) | Window (kHz) | vc for 2.7 and 11 kHz (V) |
 |---|---|---|---|
@@ -26,7 +26,7 @@ The `mrc` bench, with `gf` and the wells from `bias`, gives the unit's beta as 0
 | ss_cold | 28.0 | 2.41 to 21.1 | 0.097, 0.393 |
 | ff_cold | 35.2 | 2.51 to 23.5 | 0.077, 0.312 |
 
-The window covers 3 to 10 kHz with 10% to spare at every corner. The binding ends are the low clamp at ff_cold (2.51 kHz) and the top at ss_hot, where `vc` reaches 0.604 V with `gtune` at 0.41 V, well above the driver's floor. The lock points need the most integrator swing at 3 kHz at ss_cold, where `vc` of 0.107 V lies beyond the 0.141 V that -1 V of differential output gives, so one integrator output stands more than 0.5 V above `vcm` at 3.0 V. At 10 kHz at ss_hot, 0.549 V lies between the 0.438 V at 0 V and the 0.673 V at +1 V.
+The window covers 3 to 10 kHz at every corner, with the least room below 3 kHz at ff_cold. The binding ends are the low clamp at ff_cold and the top at ss_hot, where `vc` reaches 0.604 V with `gtune` at 0.41 V, well above the driver's floor. The lock points need the most integrator swing at 3 kHz at ss_cold, where `vc` of 0.107 V lies beyond the 0.141 V that -1 V of differential output gives, so one integrator output stands more than 0.5 V above `vcm` at 3.0 V. At 10 kHz at ss_hot, 0.549 V lies between the 0.438 V at 0 V and the 0.673 V at +1 V.
 
 With the integrator clamps lengthened from L 10 um to 100 um (design review case E1), `make window` gave the same window ends within 1 mV at every corner, and a clamp leak at -1 V of integrator output of 0.034, 2.87, 0.026 and 0.031 nA at tt, ss_hot, ss_cold and ff_cold. At 85 C the leak flows through the drain junction of the clamp that is off, so the longer channel hardly lowered it there.
 
