@@ -104,7 +104,7 @@ The pull-in bench starts the integrator at either rail with an 8 kHz reference a
 | ff_cold | low | 0.073 | 0.216 | 8.12 | 0.011 |
 | ff_cold | high | 0.683 | 0.216 | 7.00 | 0.009 |
 
-The whole of CI (`.ci/run` on that clean clone, 8 cores, with no other load on the machine) took 16 min 50 s of wall time and 120.0 minutes of CPU (user time 7200 s), against the budget of 150 CPU-minutes. A CI run on a clean clone of commit f159b8d, which changes only documents and the pending list's reasons after 156a62c, gave the same figures in every row and took 16 min 3 s of wall time and 114.6 minutes of CPU (user time 6877 s) on the same idle machine. The last CI run, on a clean clone of commit 39cebf2, which changes only documents after f159b8d, ran in a later session on a machine that was idle when it started. It gave the same figures in every row and took 37 min 54 s of wall time and 271.0 minutes of CPU (user time 16258 s), which is over the budget. With the same netlists and benches it needed 2.4 times the CPU of the run on f159b8d, so the budget is now open (signoff/pending). In that run the 27 lock runs took about 205 minutes and the 8 pull-in runs about 57, by the times of their run folders' files.
+The whole of CI (`.ci/run` on that clean clone, 8 cores, with no other load on the machine) took 16 min 50 s of wall time and 120.0 minutes of CPU (user time 7200 s), against the budget of 150 CPU-minutes. A CI run on a clean clone of commit f159b8d, which changes only documents and the pending list's reasons after 156a62c, gave the same figures in every row and took 16 min 3 s of wall time and 114.6 minutes of CPU (user time 6877 s) on the same idle machine. The last CI run, on a clean clone of commit 100bc7e, which changes only documents and the pending list's reasons after f159b8d, ran in a later session on a machine that was idle when it started. It gave the same figures in every row and took 43 min 1 s of wall time and 288.9 minutes of CPU (user time 17331 s), which is over the budget. An earlier run in the same session, on commit 39cebf2, took 271.0 CPU-minutes. With the same netlists and benches these runs needed 2.4 to 2.5 times the CPU of the run on f159b8d, so the budget is now open (signoff/pending). In the run on 100bc7e the 27 lock runs took about 214 minutes and the 8 pull-in runs about 75, by the times of their run folders' files.
 
 ## Blocks
 
